@@ -2,13 +2,14 @@
 
 SHELL := /bin/bash
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG ?= signoff/auctra.toml
 BENCHES := ota bias clkgen settle stability supply offset corner response testbus startup passband ripple thd
 BENCH ?= response
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup build test typical sim check clean
+.PHONY: all setup build test layout picture typical sim check clean
 
 all: build
 
@@ -22,6 +23,21 @@ build: build/ctrl.vvp
 build/ctrl.vvp: rtl/auctra_ctrl.sv benches/lib/auctra_ctrl_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+# Draw the OTA core and its LVS schematic
+layout: build/layout/ota.gds build/layout/ota.spice
+
+build/layout/ota.gds: layout/ota.py
+	$(LAYOUT_PYTHON) layout/ota.py $@
+
+# Drop the wire estimates, which the drawn wiring replaces
+build/layout/ota.spice: circuit/ota.spice
+	@mkdir -p build/layout
+	grep -iv '^cw' $< > $@
+
+# Render the layout picture of the design notes
+picture: build/layout/ota.gds
+	$(LAYOUT_PYTHON) layout/render.py $< doc/ota_layout.png
 
 # Test the measurement code
 test:
@@ -39,7 +55,7 @@ sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Build, test, then sign off every configuration
-check: build test
+check: build test layout
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		echo "check: signoff run $$config"; \
 		signoff run $$config || exit 1; \

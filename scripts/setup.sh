@@ -29,6 +29,15 @@ for module in numpy pytest; do
     fi
 done
 
+# Install the klayout module that draws the OTA layout
+layout_python=${PYTHON_EXE:-python3}
+if "$layout_python" -c "import klayout.db, klayout.lay" 2>/dev/null; then
+    echo "setup: python module klayout is present for $layout_python"
+else
+    echo "setup: installing python module klayout for $layout_python"
+    "$layout_python" -m pip install --quiet klayout
+fi
+
 # Check the sign-off command, which the project uses but does not ship
 if ! command -v signoff >/dev/null; then
     echo "setup: the signoff command is not installed; it is needed for make check" >&2

@@ -87,3 +87,73 @@ In the first OTA the falling step had a slow tail: VG2 stayed 30 to 60 mV above 
 The design keeps the third attempt. It meets every OTA row, both phase-margin rows (67.4 degrees at ff_hot in the stability bench, 62.5 degrees in the ota bench) and the settling time (51.2 ns at ss_hot). The fifth attempt holds the mismatch samples better (one sample 0.008 outside the band) but lowers the slow-corner slew further, to 38.6 V/us at ss_hot, and leaves 0.722 mS of Gm at ss_hot against the 0.7 mS budget. At ss_hot the step is limited by linear settling at a Gm of about 0.74 mS together with the stimulus tail, not by the OTA's slew current (about 108 uA of the 220 uA available). slew_rise, slew_fall, slew_ratio and slew_ratio_mismatch stay on the open list with their best figures.
 
 The first CI run (32 minutes on eight cores, eight simulations at once) still took 206 CPU-minutes, over the 180 that CI may use. Its clock-generator bench took about 410 s a corner, because ngspice caps the step at the 20 ps print step when no step limit is given. With a 0.2 ns limit the bench took 53 s at tt and its figures moved by under 2 ps. `make check` was also set to run at most four simulations at once, since the same offset run had taken 54 s alone and 69 s on average in the CI run. The second CI run (commit 0a9be5a, 52 minutes) still took 205 CPU-minutes, so sharing the cores had lengthened the wall time of each run but not its CPU time, and `make check` again leaves the number of simulations at once to signoff. The run of commit 29a49c0, eight at once again, took 27 minutes and 197 CPU-minutes. The excess over 180 CPU-minutes stays on the open list, and the whole-filter runs, at about twice their budget, are where it must be found.
+
+## The drawn OTA core
+
+layout/ota.py draws the OTA of circuit/ota.spice from layers with klayout.db, and `make layout` writes it to build/layout/ota.gds together with build/layout/ota.spice, the schematic less its wire-estimate capacitors, which LVS compares against. The GDS is not committed. `make picture` renders doc/ota_layout.png from it.
+
+![OTA core layout](ota_layout.png)
+
+The device table at the top of the script holds each device's model, nets, total W and L, finger count and matching group, copied from circuit/ota.spice. When the OTA is resized, you edit the table and rerun `make layout`. Every coordinate is computed from the table and from the drawing values below it, so nothing else needs to change. A new device only needs a group that one of the rows lists, and the script stops if a device is in no row.
+
+| Row, bottom up | Groups | Placement |
+|---|---|---|
+| 1 | M8 and M8N, M1A, M1B, M1C and their N twins | input devices common-centroid (A B AN BN C CN CN C BN AN B A), two 3 um fingers each |
+| 2 | M3A, M3B and M3C, M5, M2A, M2B, M2AN and M2BN, MKC and MKCN, MK and MKN | each group interdigitated |
+| 3, flipped | M10 and M10N, M4AN, M4BN1, M4BN2 and M4CN, M4A, M4B1, M4B2 and M4C | each mirror interdigitated |
+| 4, flipped | M9 and M9N, M7, M6 | followers interdigitated |
+
+Each group is interdigitated by spreading half of each device's fingers evenly and mirroring that half, so every device with an even finger count is centred on its group. A row may hold lvt and standard devices, with 0.6 um between islands of different threshold. Neighbouring fingers share a diffusion strip wherever they have a net in common, and each row ends in a shorted dummy whose gate, source and drain are on the rail, so LVS drops it.
+
+Every row has its gate contacts on one side and a substrate or well tap on the other, 0.5 um from the diffusion. Strips on the rail run in met1 straight to the tap's rail, and a dummy gate is tied to the outer strip of its row end. Each run of neighbouring gates on one net is joined by a poly bar with one contact. Every other terminal goes up to its own met2 strap and ends on a met3 track in the channel beside the row, one track per net, with nets whose spans do not overlap packed onto one track. A net that reaches more than one channel has one vertical met4 spine, placed at the median of its terminals, and the VDD and VSS spines stand past the row ends, where no strap crosses a rail. No two nets therefore cross on one layer. Ports are labelled on their spine, or on their track where the net has no spine.
+
+Each source or drain strip is contacted from met1 at its tap end only, to keep met1 off the gates, so the strip's li carries its current (up to about 350 Ohm end to end on the 5 um fingers of the pair cascodes). The extraction is capacitance only, so that resistance is not simulated.
+
+### Sign-off of the drawn core
+
+signoff/ota.toml is a configuration of kind analog for the OTA alone, with the four corners of the filter's limits repeated and one row, the ota bench's open-loop gain of at least 60 dB at every corner. The ota bench also instantiates the bias generator, which is not drawn. Listed as a cell with no layout, it holds the row to the schematic ("bias has no layout yet; met on the schematic", so the spec check failed). The configuration therefore lists only the OTA as a cell and includes circuit/bias.spice through `spice.include`, so the bench runs the extracted OTA with the bias generator's schematic.
+
+The figures below come from `signoff run signoff/ota.toml -j 1`, extracted by Magic with capacitance only, and the schematic column from `signoff sim signoff/ota.toml ota --corner CORNER --schematic`, which is circuit/ota.spice without its wire estimates.
+
+| Check | Result | Time |
+|---|---|---|
+| DRC, KLayout (sky130A_mr) and Magic (full) | no error | 7 s |
+| LVS, Magic and Netgen | match | 1 s |
+| pex | 181.8 fF of wiring capacitance (ota.wiring_fF) | 1 s |
+| Area | 1589.4 um2, 33.89 um by 46.90 um | |
+| spec, ota bench at four corners | met, least 62.80 dB at ss_hot | 85 s |
+| Whole run | SIGNOFF PASS | 86 s |
+
+| Figure | Corner | Extracted | Schematic |
+|---|---|---|---|
+| Open-loop gain, dB | tt | 65.98 | 65.34 |
+| | ss_hot | 62.80 | 62.52 |
+| | ss_cold | 68.15 | 67.40 |
+| | ff_hot | 63.79 | 63.50 |
+| Gm, mS | ss_hot | 0.752 | 0.740 |
+| Quiescent current, uA | tt | 82.6 | 77.9 |
+| Least phase margin of the four loop cases, deg | tt | 59.8 | 67.8 |
+| | ss_hot | 64.7 | 71.3 |
+| | ss_cold | 64.4 | 71.3 |
+| | ff_hot | 54.6 | 63.1 |
+| Phase margin without the hold load, deg | tt | 37.8 | 46.4 |
+| Supply rejection at 100 kHz, least, dB | tt | 70.9 | 68.2 |
+
+The extracted netlist with every wiring capacitor removed gives the same operating point (82.6 uA at tt) and 66.1 degrees, so the current, gain and Gm differ from the schematic through the drawn devices, which have narrower fingers and shared diffusion, and the phase margin falls through the wiring.
+
+## The drawn wiring cost the OTA phase margin
+
+The first layout passed DRC and LVS at once, but the ota bench's least phase margin at tt fell from 67.8 degrees on the schematic to 48.2 on the extracted netlist. Its wiring carried 451 fF, with 37 to 43 fF on each mirror gate, against the 1 to 3 fF that the schematic estimates for each node. Keeping the wiring capacitance of one group of nets at a time (second layout below) showed that the mirror gates G4, G4N and G3 cost about 7 degrees, the tail and follower nodes X, Y, DX and DY 5.6, the pair drains 4, the fold nodes FU, FB and FN 3, and OUT or the inputs under 0.5. The layout was then made shorter on every net. Each figure is the ota bench at tt on the extracted netlist, from `signoff sim signoff/ota.toml ota --corner tt`, or from the sign-off run for the first and last rows.
+
+| Layout | Wiring, fF | Least margin, deg | Without the hold load, deg |
+|---|---|---|---|
+| met2 spines in a column left of the rows, every track out to them, four fingers for the input devices and cascodes | 451 | 48.2 | 24.3 |
+| met4 spines at each net's median, tracks packed | 333 | 52.4 | 30.6 |
+| two fingers for most devices, flipped PMOS rows, lvt and standard devices in one row, gate runs joined in poly | 240 | 58.2 | 35.4 |
+| tap between the diffusion and the source-drain channel, rail strips and dummy gates tied straight to the rail | 206 | 59.0 | 36.5 |
+| met2 straps at 0.14 um between their via pads | 201 | 59.2 | 36.9 |
+| met1 only at the tap end of each strip | 182 | 59.8 | 37.8 |
+
+Five other orders and orientations of the rows, tried on the fourth and fifth layouts, gave 58.9 to 59.3 degrees, so the floorplan no longer sets the figure. In the fourth layout G4N had 76 um of wire and 20.9 fF, and interdigitation spreads each mirror's nets over its whole group. The layout meets the gain row at every corner, but the ota bench's loop cases, which the filter's own row ota_loop_margin holds to 60 degrees, miss it on the extracted core at tt (59.8) and ff_hot (54.6). The OTA's non-dominant poles need that margin back from the circuit, taking the drawn wiring as 12 to 18 fF on each mirror gate (G4N 17.9, G4 15.2, G3 11.7) and 8 to 12 fF on the other internal nodes.
+
+The step to one met1 contact per strip first left DRC errors, because a single-mcon met1 pad of 0.26 by 0.31 um was under the 0.083 um2 minimum area and enclosed its via by only 0.07 um at one end, and the met3 tracks ended 0.08 um past their via3. The strip pads are now 0.4 um tall around the via, and the tracks end 0.2 um past their last via.
