@@ -1,6 +1,7 @@
 * Auctra gain at the 250 kHz corner
 
 .include benches/lib/controller.sp
+.include benches/lib/ibias.sp
 .include benches/lib/fixture.sp
 .include circuit/auctra.spice
 

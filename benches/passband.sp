@@ -1,6 +1,7 @@
 * Auctra passband gain at 20 kHz
 
 .include benches/lib/controller.sp
+.include benches/lib/ibias.sp
 .include benches/lib/fixture.sp
 .include circuit/auctra.spice
 

@@ -1,6 +1,7 @@
 * Auctra gain at 500 kHz
 
 .include benches/lib/controller.sp
+.include benches/lib/ibias.sp
 .include benches/lib/fixture.sp
 .include circuit/auctra.spice
 

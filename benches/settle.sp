@@ -1,12 +1,14 @@
 * Auctra integrator 2 settling and slew
 
+.include benches/lib/ibias.sp
+
 * Feed the supply, AG and the bias current
+* Take the receiver's bias mirror from VDD after the 0.5 Ohm supply resistance.
 Vsupply vsup 0 {vdd}
 Rsupply vsup vdd 0.5
 Vag agsrc 0 0.9
 Rag agsrc ag 100
-Ibias vsup ibias 10u
-Rbias vsup ibias 10meg
+xibias ibias vdd 0 ibias_source
 
 * Drive the clock, 5 MHz with 2 ns edges
 Vclk clksrc 0 pulse(0 {vdd} 0 2n 2n 98n 200n)
@@ -24,7 +26,7 @@ xnet ag ag ag ag vg2 v2 p1 p1b p1e p1eb p2 p2b p2e p2eb ps psb pa pab vdd 0 scne
 xota2 ag vg2 v2 vbn vbp vcn vcp vntri vptri vdd 0 ota
 xmux ag v2 0 0 tbus vdd 0 testmux
 
-* Load the ADC input and the bus pad
+* Load the ADC input with the specification's fixed 2 pF, and the bus pad
 xcout v2 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcbus tbus 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 

@@ -1,6 +1,7 @@
 * Auctra test bus in both integrator modes
 
 .include benches/lib/controller.sp
+.include benches/lib/ibias.sp
 .include benches/lib/fixture.sp
 .include circuit/auctra.spice
 

@@ -1,6 +1,7 @@
 * Auctra distortion at 50 kHz and 0.6 Vpp
 
 .include benches/lib/controller.sp
+.include benches/lib/ibias.sp
 .include benches/lib/fixture.sp
 .include circuit/auctra.spice
 
