@@ -1,17 +1,20 @@
 * Auctra loop gain of each OTA in each phase
 
-* Build one filter with its clock held in a phase and both OTA inputs brought out. The summing
+.include benches/lib/ibias.sp
+
+* Build the filter's analog blocks with the network's phase pins brought out. The summing
 * nodes have no DC path, so 1 GOhm from each output sets their DC level; it is open above
 * 100 Hz, far below every crossover.
-.subckt held_filter vsup frz1 frz2 vg1 inn1 vg2 inn2 vout
-Rsupply vsup vdd 0.5
+.subckt filter_core vdd vbn vg1 inn1 vg2 inn2 vout p1 p1b p1e p1eb p2 p2b p2e p2eb ps psb pa pab
 Vag agsrc 0 0.9
 Rag agsrc ag 100
-Ibias vsup ibias 10u
-Rbias vsup ibias 10meg
 Rin ag vin 1k
+
+* Feed IBIAS from the receiver's mirror on VDD, after the 0.5 Ohm supply resistance
+xibias ibias vdd 0 ibias_source
+
+* Place the analog blocks
 xbias ibias vbn vbp vcn vcp vntri vptri vdd 0 bias
-xclk 0 frz1 frz2 0 p1 p1b p1e p1eb p2 p2b p2e p2eb ps psb pa pab vbn vdd 0 clkgen
 xnet vin ag vg1 v1 vg2 vout p1 p1b p1e p1eb p2 p2b p2e p2eb ps psb pa pab vdd 0 scnet
 xota1 ag inn1 v1 vbn vbp vcn vcp vntri vptri vdd 0 ota
 xota2 ag inn2 vout vbn vbp vcn vcp vntri vptri vdd 0 ota
@@ -19,7 +22,22 @@ xmux v1 vout 0 0 tbus vdd 0 testmux
 xcbus tbus 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 Rdc1 v1 vg1 1g
 Rdc2 vout vg2 1g
+.ends filter_core
+
+* Hold the clock in a phase
+.subckt held_filter vsup frz1 frz2 vg1 inn1 vg2 inn2 vout
+Rsupply vsup vdd 0.5
+xcore vdd vbn vg1 inn1 vg2 inn2 vout p1 p1b p1e p1eb p2 p2b p2e p2eb ps psb pa pab filter_core
+xclk 0 frz1 frz2 0 p1 p1b p1e p1eb p2 p2b p2e p2eb ps psb pa pab vbn vdd 0 clkgen
 .ends held_filter
+
+* Hold the network in the gap after P2 falls
+* The clock generator can be frozen only in a phase, so every phase pin of the network is tied
+* low and every complement high, as they stand once P2 has fallen and before P1 rises.
+.subckt gap_filter vsup vg1 inn1 vg2 inn2 vout
+Rsupply vsup vdd 0.5
+xcore vdd vbn vg1 inn1 vg2 inn2 vout 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd filter_core
+.ends gap_filter
 
 * Feed the supplies and the freeze levels
 Vsupply vsup 0 {vdd}
@@ -55,6 +73,11 @@ x5 vsup high 0 vg1_5 inn1_5 vg2_5 inn2_5 vout_5 held_filter
 Vclose5 inn1_5 vg1_5 0
 Vinj5 inn2_5 vg2_5 dc 0 ac 1
 
+* Gap case, OTA2 in the gap after P2 falls, with neither the ADC nor C_H on VOUT
+xgap vsup vg1_gap inn1_gap vg2_gap inn2_gap vout_gap gap_filter
+Vclose_gap inn1_gap vg1_gap 0
+Vinj_gap inn2_gap vg2_gap dc 0 ac 1
+
 .control
 op
 ac dec 20 1k 10g
@@ -70,9 +93,11 @@ let loop4_re = real(-v(vg2_4) / v(inn2_4))
 let loop4_im = imag(-v(vg2_4) / v(inn2_4))
 let loop5_re = real(-v(vg2_5) / v(inn2_5))
 let loop5_im = imag(-v(vg2_5) / v(inn2_5))
+let gap_re = real(-v(vg2_gap) / v(inn2_gap))
+let gap_im = imag(-v(vg2_gap) / v(inn2_gap))
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt loop1_re loop1_im loop2_re loop2_im loop3_re loop3_im loop4_re loop4_im loop5_re loop5_im
+wrdata wave.txt loop1_re loop1_im loop2_re loop2_im loop3_re loop3_im loop4_re loop4_im loop5_re loop5_im gap_re gap_im
 .endc
 
 .end

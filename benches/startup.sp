@@ -1,6 +1,7 @@
 * Auctra start-up from a supply ramp
 
 .include benches/lib/controller.sp
+.include benches/lib/ibias.sp
 .include benches/lib/fixture.sp
 .include circuit/auctra.spice
 
@@ -12,7 +13,7 @@ Vtest1 test1 0 0
 Vtest0 test0 0 0
 
 .control
-save v(vsup) v(xdut.p2) i(vmeter) v(xdut.vbn) v(xdut.v1) v(vout)
+save v(vsup) v(xdut.p2) i(vmeter) v(xdut.vbn) v(xdut.v1) v(vout) v(ag)
 
 * Start every node at 0 V
 tran 0.5n 35u 0 2n uic
@@ -24,9 +25,10 @@ let idd = i(vmeter) + 0
 let vbn = v(xdut.vbn) + 0
 let v1 = v(xdut.v1) + 0
 let v2 = v(vout) + 0
+let ag = v(ag) + 0
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt vsupply p2 idd vbn v1 v2
+wrdata wave.txt vsupply p2 idd vbn v1 v2 ag
 .endc
 
 .end

@@ -14,15 +14,16 @@ def main(argv=None):
     parser.add_argument("bench")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--file", default="wave.txt")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"), help="corner name (default $SIGNOFF_CORNER)")
     args = parser.parse_args(argv)
     if not args.dir:
         print("measure: no run folder: set SIGNOFF_DIR or pass --dir", file=sys.stderr)
         return 2
 
     path = Path(args.dir) / args.file
-    print(f"measure: {args.bench} from {path}", file=sys.stderr)
+    print(f"measure: {args.bench} at {args.corner} from {path}", file=sys.stderr)
     try:
-        figures = measure(args.bench, path)
+        figures = measure(args.bench, path, args.corner)
     except MeasureError as error:
         print(f"measure: {args.bench}: {error}", file=sys.stderr)
         return 1

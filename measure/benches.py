@@ -9,9 +9,25 @@ from .waves import MeasureError, read_table
 SETTLE_S = 5e-6
 FROZEN_S = 1e-6
 BUS_READ_S = 2e-6
+SELECT_HIGH = 0.9
 SETTLE_BAND_V = 1e-3
 SETTLE_LIMIT_S = 80e-9
 RELEASED_CASE = "loop5"
+
+# Start-up windows at each corner: supply current in uA, lowest and highest VBN in V
+# The currents come from `signoff sim signoff/auctra.toml supply --corner CORNER` and the VBN
+# levels from the start-up run at the same corner, both on the schematic of commit 08ef983 with
+# the ADC input and the receiver's bias mirror in the fixture. VBN may move 30 mV either way,
+# about twice the shift that a 20 percent change of IBIAS gives at tt. Rerun and update these
+# rows whenever the OTA, the bias generator or the fixture changes.
+STARTUP_EXPECTED = {
+    "tt": (172.8, 0.677, 0.737),
+    "ss_hot": (143.1, 0.656, 0.716),
+    "ss_cold": (87.8, 0.697, 0.757),
+    "ff_hot": (218.7, 0.645, 0.705),
+}
+STARTUP_CURRENT_BAND = 0.2
+STARTUP_AG_BAND_V = 50e-3
 
 
 def half_level(signal):
@@ -128,8 +144,24 @@ def settle(table):
     }
 
 
+def held_phases(time, phase, level, shortest):
+    """(start, end) of each interval longer than shortest where phase is high.
+
+    An interval still high at the end of the record ends there.
+    """
+    rises = crossings(time, phase, level, +1)
+    falls = crossings(time, phase, level, -1)
+    intervals = []
+    for start in rises:
+        later = falls[falls > start]
+        end = later[0] if later.size else time[-1]
+        if end - start > shortest:
+            intervals.append((start, end))
+    return intervals
+
+
 def testbus(table):
-    """Each integrator on the bus 2 us after its freeze, against its own held value."""
+    """Each integrator on the bus 2 us after its select rises, against its own held value."""
     time = table["time"]
     phases = {name: high_intervals(time, table[name], half_level(table[name])) for name in ("p1", "p2")}
     lengths = [end - start for intervals in phases.values() for start, end in intervals]
@@ -140,16 +172,27 @@ def testbus(table):
     targets = {"p2": ("v1", "sel1"), "p1": ("v2", "sel2")}
     errors = []
     for phase, (node, select) in targets.items():
-        frozen = [(start, end) for start, end in phases[phase] if end - start > FROZEN_S]
+        level = half_level(table[phase])
+        frozen = held_phases(time, table[phase], level, FROZEN_S)
         if len(frozen) != 1:
             raise MeasureError(f"expected one frozen {phase.upper()}, found {len(frozen)}")
         start, end = frozen[0]
-        read = start + BUS_READ_S
-        if read > end:
-            raise MeasureError(f"frozen {phase.upper()} ends before the bus is read")
-        level = half_level(table[phase])
-        if sample(time, table[select], read)[0] < level:
-            raise MeasureError(f"{select.upper()} is low when the bus is read")
+
+        # Read the bus 2 us after the select joins the node to it
+        rises = crossings(time, table[select], level, +1)
+        rises = rises[(rises > start) & (rises < end)]
+        if rises.size != 1:
+            raise MeasureError(f"{select.upper()} rises {rises.size} times in the frozen {phase.upper()}, expected once")
+        read = rises[0] + BUS_READ_S
+        if read > time[-1]:
+            raise MeasureError(f"record ends {1e6 * (read - time[-1]):.3g} us before {select.upper()}'s bus read")
+        if read >= end:
+            raise MeasureError(f"frozen {phase.upper()} ends before {select.upper()}'s bus read")
+
+        # Check that the select is fully high at the read
+        if sample(time, table[select], read)[0] < SELECT_HIGH * np.max(table[phase]):
+            raise MeasureError(f"{select.upper()} is not fully high when the bus is read")
+
         held = sample(time, table[node], start)[0]
         bus = sample(time, table["tbus"], read)[0]
         errors.append(1e3 * abs(bus - held))
@@ -167,8 +210,17 @@ def last_exit(times, values, final, band, origin):
     return max(0.0, times[outside[-1]] - origin)
 
 
-def startup(table):
-    """Time from the end of the supply ramp until bias, current and both integrators settle."""
+def startup(table, corner):
+    """Time from the end of the supply ramp until bias, current and both integrators settle.
+
+    The final levels must also lie in absolute windows, so that a filter stuck in a wrong state fails.
+    """
+    if corner is None:
+        raise MeasureError("no corner given for the start-up windows")
+    if corner not in STARTUP_EXPECTED:
+        raise MeasureError(f"no start-up windows for corner {corner!r}")
+    expected_ua, vbn_low, vbn_high = STARTUP_EXPECTED[corner]
+
     time, supply = table["time"], table["vsupply"]
     ramp_end = crossings(time, supply, 0.999 * supply[-1], +1)
     if not ramp_end.size:
@@ -184,18 +236,38 @@ def startup(table):
         raise MeasureError("clock not running after the ramp")
     idd = np.array([np.mean(table["idd"][(time >= a) & (time < b)]) for a, b in zip(edges[:-1], edges[1:])])
 
-    # Compare each signal with its own final value
+    # Take the final levels
     tail = time >= time[-1] - 1e-6
     vbn = table["vbn"]
     v1 = sample(time, table["v1"], edges)
     v2 = sample(time, table["v2"], edges)
+    ag = float(np.mean(table["ag"][tail]))
+    finals = {
+        "v1_offset_mv": 1e3 * (np.mean(v1[-5:]) - ag),
+        "v2_offset_mv": 1e3 * (np.mean(v2[-5:]) - ag),
+        "vbn_final_v": float(np.mean(vbn[tail])),
+        "idd_final_ua": 1e6 * float(np.mean(idd[-5:])),
+    }
+
+    # Hold each final level to its window
+    for node in ("v1", "v2"):
+        offset = finals[node + "_offset_mv"]
+        if abs(offset) > 1e3 * STARTUP_AG_BAND_V:
+            raise MeasureError(f"{node.upper()} ends {offset:.1f} mV from AG, outside +/-{1e3 * STARTUP_AG_BAND_V:g} mV")
+    if not vbn_low <= finals["vbn_final_v"] <= vbn_high:
+        raise MeasureError(f"VBN ends at {finals['vbn_final_v']:.4f} V, outside {vbn_low:g} to {vbn_high:g} V at {corner}")
+    if abs(finals["idd_final_ua"] / expected_ua - 1) > STARTUP_CURRENT_BAND:
+        raise MeasureError(f"supply current ends at {finals['idd_final_ua']:.1f} uA, more than "
+                           f"{STARTUP_CURRENT_BAND:.0%} from {expected_ua:g} uA at {corner}")
+
+    # Compare each signal with its own final value
     times = [
-        last_exit(time, vbn, np.mean(vbn[tail]), 0.01 * abs(np.mean(vbn[tail])), ramp_end),
+        last_exit(time, vbn, finals["vbn_final_v"], 0.01 * abs(finals["vbn_final_v"]), ramp_end),
         last_exit(edges[1:], idd, np.mean(idd[-5:]), 0.02 * abs(np.mean(idd[-5:])), ramp_end),
         last_exit(edges, v1, np.mean(v1[-5:]), SETTLE_BAND_V, ramp_end),
         last_exit(edges, v2, np.mean(v2[-5:]), SETTLE_BAND_V, ramp_end),
     ]
-    return {"time_us": 1e6 * worst(times, max)}
+    return {"time_us": 1e6 * worst(times, max), **finals}
 
 
 def phase_margin(freq, real, imag):
@@ -218,7 +290,7 @@ def phase_margin(freq, real, imag):
 
 
 def stability(table):
-    """Phase margin of each loop case; the last case has the ADC capacitor released."""
+    """Phase margin of each loop case, and of OTA2 in the gap after P2 falls."""
     cases = sorted({name.split("_")[0] for name in table if name.startswith("loop")})
     if not cases:
         raise MeasureError("no loop-gain columns")
@@ -230,6 +302,11 @@ def stability(table):
     figures = {"pm_deg": margins, "crossover_mhz": crossovers}
     if RELEASED_CASE in cases:
         figures["pm_released_deg"] = margins[cases.index(RELEASED_CASE)]
+
+    # Keep the gap case out of pm_deg, which holds the phases only
+    pm, fc = phase_margin(table["frequency"], table["gap_re"], table["gap_im"])
+    figures["pm_gap_deg"] = pm
+    figures["crossover_gap_mhz"] = fc / 1e6
     return figures
 
 
@@ -242,20 +319,24 @@ COLUMNS = {
     "offset": ("p2", "vout", "ag"),
     "settle": ("p2", "frz2", "v2"),
     "testbus": ("p1", "p2", "v1", "v2", "tbus", "sel1", "sel2"),
-    "startup": ("vsupply", "p2", "idd", "vbn", "v1", "v2"),
-    "stability": ("frequency",),
+    "startup": ("vsupply", "p2", "idd", "vbn", "v1", "v2", "ag"),
+    "stability": ("frequency", "gap_re", "gap_im"),
 }
 
 HANDLERS = {
     "passband": passband, "corner": corner, "response": response, "thd": thd,
     "ripple": ripple, "offset": offset, "settle": settle, "testbus": testbus,
-    "startup": startup, "stability": stability,
+    "stability": stability,
 }
 
+CORNER_HANDLERS = {"startup": startup}
 
-def measure(bench, path):
-    """Figures of one bench from the waveform file at path."""
-    if bench not in HANDLERS:
+
+def measure(bench, path, corner=None):
+    """Figures of one bench from the waveform file at path, at the named corner."""
+    if bench not in HANDLERS and bench not in CORNER_HANDLERS:
         raise MeasureError(f"no measurement for bench {bench!r}")
     table = read_table(path, need=COLUMNS[bench])
+    if bench in CORNER_HANDLERS:
+        return CORNER_HANDLERS[bench](table, corner)
     return HANDLERS[bench](table)

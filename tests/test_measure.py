@@ -220,46 +220,89 @@ def test_settle_without_freeze_fails(tmp_path):
 
 
 # Test bus
-def bus_record(error1, error2, short_phase=None):
+FREEZE2 = (1.105e-6, 4.5e-6)
+FREEZE1 = (10.005e-6, 13.5e-6)
+
+
+def bus_record(error1, error2, short_phase=None, select_delay=(0.2e-6, 0.2e-6), end=14e-6):
     """Freeze in P2 (integrator 1 on the bus) at 1 us, then in P1 (integrator 2) at 10 us."""
-    time = np.arange(0, 14e-6, 1e-9)
+    time = np.arange(0, end, 1e-9)
     p1, p2 = clock_phases(time)
-    freeze2 = (1.105e-6, 4.5e-6)
-    freeze1 = (10.005e-6, 13.5e-6)
-    p2[(time >= freeze2[0]) & (time < freeze2[1])] = VDD
-    p1[(time >= freeze2[0]) & (time < freeze2[1])] = 0
-    p1[(time >= freeze1[0]) & (time < freeze1[1])] = VDD
-    p2[(time >= freeze1[0]) & (time < freeze1[1])] = 0
+    p2[(time >= FREEZE2[0]) & (time < FREEZE2[1])] = VDD
+    p1[(time >= FREEZE2[0]) & (time < FREEZE2[1])] = 0
+    p1[(time >= FREEZE1[0]) & (time < FREEZE1[1])] = VDD
+    p2[(time >= FREEZE1[0]) & (time < FREEZE1[1])] = 0
     if short_phase is not None:
         p1[(time >= 7.005e-6 + short_phase) & (time < 7.1e-6)] = 0
     v1 = AG + 0.1 * np.sin(2 * np.pi * 250e3 * time)
     v2 = AG + 0.1 * np.sin(2 * np.pi * 250e3 * time + 1.0)
-    hold2, hold1 = freeze2[0] - 10e-9, freeze1[0] - 10e-9
+    # Hold each node from before its own phase falls
+    hold2, hold1 = FREEZE2[0] - 20e-9, FREEZE1[0] - 20e-9
     v1[time >= hold2] = np.interp(hold2, time, v1)
     v2[time >= hold1] = np.interp(hold1, time, v2)
-    sel1 = np.where((time > freeze2[0] + 0.2e-6) & (time < freeze2[1] - 0.2e-6), VDD, 0.0)
-    sel2 = np.where((time > freeze1[0] + 0.2e-6) & (time < freeze1[1] - 0.2e-6), VDD, 0.0)
+    sel1 = np.where((time > FREEZE2[0] + select_delay[0]) & (time < FREEZE2[1] - 0.2e-6), VDD, 0.0)
+    sel2 = np.where((time > FREEZE1[0] + select_delay[1]) & (time < FREEZE1[1] - 0.2e-6), VDD, 0.0)
     tbus = np.where(sel1 > 0, v1 + error1, np.where(sel2 > 0, v2 + error2, AG))
     return {"time": time, "p1": p1, "p2": p2, "v1": v1, "v2": v2, "tbus": tbus, "sel1": sel1, "sel2": sel2}
 
 
+def measure_bus(tmp_path, record):
+    return benches.measure("testbus", write_wave(tmp_path / "wave.txt", record))
+
+
 @pytest.mark.parametrize("error1, error2", [(0.5e-3, -3e-3), (-3e-3, 0.5e-3)])
 def test_bus_error_each_node_against_itself(tmp_path, error1, error2):
-    figures = benches.measure("testbus", write_wave(tmp_path / "wave.txt", bus_record(error1, error2)))
-    assert figures["error_mv"] == pytest.approx([1e3 * abs(error1), 1e3 * abs(error2)], abs=1e-6)
+    figures = measure_bus(tmp_path, bus_record(error1, error2))
+    assert figures["error_mv"] == pytest.approx([1e3 * abs(error1), 1e3 * abs(error2)], abs=1e-4)
     assert figures["phase_min_ns"] == pytest.approx(90, abs=1)
 
 
+def test_bus_is_read_two_us_after_the_select(tmp_path):
+    record = bus_record(0.5e-3, 0.5e-3, select_delay=(0.4e-6, 0.6e-6))
+    # Leave a 10 mV error until 1.9 us after each select, which a read 2 us after the freeze would see
+    time = record["time"]
+    for start, delay in ((FREEZE2[0], 0.4e-6), (FREEZE1[0], 0.6e-6)):
+        late = (time > start + delay) & (time < start + delay + 1.9e-6)
+        record["tbus"][late] += 10e-3
+    figures = measure_bus(tmp_path, record)
+    assert figures["error_mv"] == pytest.approx([0.5, 0.5], abs=1e-4)
+
+
 def test_bus_reports_shortest_phase(tmp_path):
-    figures = benches.measure("testbus", write_wave(tmp_path / "wave.txt", bus_record(0, 0, short_phase=40e-9)))
+    figures = measure_bus(tmp_path, bus_record(0, 0, short_phase=40e-9))
     assert figures["phase_min_ns"] == pytest.approx(40, abs=1)
 
 
 def test_bus_with_swapped_selects_fails(tmp_path):
     record = bus_record(0, 0)
     record["sel1"], record["sel2"] = record["sel2"], record["sel1"]
-    with pytest.raises(MeasureError, match="low when the bus is read"):
-        benches.measure("testbus", write_wave(tmp_path / "wave.txt", record))
+    with pytest.raises(MeasureError, match="SEL1 rises 0 times in the frozen P2"):
+        measure_bus(tmp_path, record)
+
+
+@pytest.mark.parametrize("select", ["sel1", "sel2"])
+def test_bus_with_missing_select_fails(tmp_path, select):
+    record = bus_record(0, 0)
+    record[select] = np.zeros_like(record["time"])
+    with pytest.raises(MeasureError, match=f"{select.upper()} rises 0 times"):
+        measure_bus(tmp_path, record)
+
+
+def test_bus_read_past_the_end_fails(tmp_path):
+    with pytest.raises(MeasureError, match="record ends .* before SEL2's bus read"):
+        measure_bus(tmp_path, bus_record(0, 0, end=12.1e-6))
+
+
+def test_bus_read_after_the_freeze_fails(tmp_path):
+    with pytest.raises(MeasureError, match="frozen P1 ends before SEL2's bus read"):
+        measure_bus(tmp_path, bus_record(0, 0, select_delay=(0.2e-6, 1.6e-6)))
+
+
+def test_bus_with_select_not_fully_high_fails(tmp_path):
+    record = bus_record(0, 0)
+    record["sel1"] *= 0.8
+    with pytest.raises(MeasureError, match="SEL1 is not fully high"):
+        measure_bus(tmp_path, record)
 
 
 # Stability
@@ -285,9 +328,10 @@ def signals_pm(freq, poles):
 def test_stability_keeps_case_order_and_values(tmp_path):
     freq = np.logspace(2, 10, 801)
     columns = {"frequency": freq}
-    for case, poles in (("loop1", [1e4, 1e7]), ("loop2", [1e4]), ("loop5", [1e4, 3e7])):
+    for case, poles in (("loop1", [1e4, 1e7]), ("loop2", [1e4]), ("loop5", [1e4, 3e7]), ("gap", [1e4])):
         columns[case + "_re"], columns[case + "_im"] = loop_columns(freq, poles)
     figures = benches.measure("stability", write_wave(tmp_path / "wave.txt", columns))
+    assert len(figures["pm_deg"]) == 3
     assert figures["pm_deg"][0] == pytest.approx(51.8, abs=0.3)
     assert figures["pm_deg"][1] == pytest.approx(90, abs=0.2)
     assert figures["pm_released_deg"] == figures["pm_deg"][2]
@@ -299,6 +343,26 @@ def test_stability_keeps_case_order_and_values(tmp_path):
     assert figures["pm_released_deg"] == pytest.approx(expected, abs=0.3)
 
 
+@pytest.mark.parametrize("loop_poles, gap_poles", [([1e4], [1e4, 1e7]), ([1e4, 1e7], [1e4])])
+def test_stability_keeps_the_gap_apart(tmp_path, loop_poles, gap_poles):
+    freq = np.logspace(2, 10, 801)
+    columns = {"frequency": freq}
+    columns["loop1_re"], columns["loop1_im"] = loop_columns(freq, loop_poles)
+    columns["gap_re"], columns["gap_im"] = loop_columns(freq, gap_poles)
+    figures = benches.measure("stability", write_wave(tmp_path / "wave.txt", columns))
+    margins = {1: 90, 2: 51.8}
+    assert figures["pm_deg"] == [pytest.approx(margins[len(loop_poles)], abs=0.3)]
+    assert figures["pm_gap_deg"] == pytest.approx(margins[len(gap_poles)], abs=0.3)
+
+
+def test_stability_without_gap_case_fails(tmp_path):
+    freq = np.logspace(2, 10, 801)
+    columns = {"frequency": freq}
+    columns["loop1_re"], columns["loop1_im"] = loop_columns(freq, [1e4])
+    with pytest.raises(MeasureError, match="missing columns"):
+        benches.measure("stability", write_wave(tmp_path / "wave.txt", columns))
+
+
 def test_stability_without_crossover_fails():
     freq = np.logspace(2, 4, 50)
     real, imag = loop_columns(freq, [1e9])
@@ -307,22 +371,70 @@ def test_stability_without_crossover_fails():
 
 
 # Start-up
-def startup_record(slow_node):
+EXPECTED_UA, VBN_LOW, VBN_HIGH = benches.STARTUP_EXPECTED["tt"]
+
+
+def startup_record(slow_node, finals=None):
+    """A start-up whose signals each step once to a final level, the slow one later."""
     time = np.arange(0, 30e-6, 2e-9)
     _, p2 = clock_phases(time)
     supply = np.clip(time / 10e-6, 0, 1) * VDD
     settle = {"vbn": 12e-6, "idd": 12e-6, "v1": 12e-6, "v2": 12e-6}
     settle[slow_node] = 18e-6
-    columns = {"time": time, "vsupply": supply, "p2": p2}
-    for node, level in (("vbn", 0.6), ("idd", 2e-4), ("v1", AG), ("v2", AG)):
+    levels = {"vbn": 0.5 * (VBN_LOW + VBN_HIGH), "idd": 1e-6 * EXPECTED_UA, "v1": AG + 0.004, "v2": AG - 0.008}
+    levels.update(finals or {})
+    columns = {"time": time, "vsupply": supply, "p2": p2, "ag": np.full_like(time, AG)}
+    for node, level in levels.items():
         columns[node] = np.where(time < settle[node], 1.2 * level, level)
     return columns
 
 
+def measure_startup(tmp_path, record, corner="tt"):
+    return benches.measure("startup", write_wave(tmp_path / "wave.txt", record), corner)
+
+
 @pytest.mark.parametrize("slow_node", ["vbn", "v2"])
 def test_startup_picks_slowest(tmp_path, slow_node):
-    figures = benches.measure("startup", write_wave(tmp_path / "wave.txt", startup_record(slow_node)))
+    figures = measure_startup(tmp_path, startup_record(slow_node))
     assert figures["time_us"] == pytest.approx(8.0, abs=0.25)
+
+
+def test_startup_reports_final_levels(tmp_path):
+    figures = measure_startup(tmp_path, startup_record("v1"))
+    assert figures["v1_offset_mv"] == pytest.approx(4, abs=1e-6)
+    assert figures["v2_offset_mv"] == pytest.approx(-8, abs=1e-6)
+    assert figures["vbn_final_v"] == pytest.approx(0.5 * (VBN_LOW + VBN_HIGH), abs=1e-9)
+    assert figures["idd_final_ua"] == pytest.approx(EXPECTED_UA, rel=1e-6)
+
+
+@pytest.mark.parametrize("node, level", [("v2", VDD), ("v2", 0.0), ("v1", AG + 0.06), ("v1", AG - 0.06)])
+def test_startup_stuck_integrator_fails(tmp_path, node, level):
+    with pytest.raises(MeasureError, match=f"{node.upper()} ends .* from AG"):
+        measure_startup(tmp_path, startup_record("vbn", {node: level}))
+
+
+@pytest.mark.parametrize("scale", [0.75, 1.25, 0.5, 2.0])
+def test_startup_wrong_supply_current_fails(tmp_path, scale):
+    with pytest.raises(MeasureError, match="supply current ends"):
+        measure_startup(tmp_path, startup_record("vbn", {"idd": 1e-6 * EXPECTED_UA * scale}))
+
+
+@pytest.mark.parametrize("level", [VBN_LOW - 0.01, VBN_HIGH + 0.01, 0.0])
+def test_startup_vbn_out_of_range_fails(tmp_path, level):
+    with pytest.raises(MeasureError, match="VBN ends"):
+        measure_startup(tmp_path, startup_record("v1", {"vbn": level}))
+
+
+@pytest.mark.parametrize("corner, message", [(None, "no corner"), ("xx_warm", "no start-up windows")])
+def test_startup_without_known_corner_fails(tmp_path, corner, message):
+    with pytest.raises(MeasureError, match=message):
+        measure_startup(tmp_path, startup_record("v1"), corner)
+
+
+def test_startup_windows_cover_every_corner():
+    assert set(benches.STARTUP_EXPECTED) == {"tt", "ss_hot", "ss_cold", "ff_hot"}
+    for expected_ua, low, high in benches.STARTUP_EXPECTED.values():
+        assert 0 < low < high < VDD and expected_ua > 0
 
 
 # Command line
@@ -330,7 +442,10 @@ def test_cli_prints_figures(tmp_path, capsys):
     write_wave(tmp_path / "wave.txt", bus_record(1e-3, 0.2e-3))
     assert cli.main(["testbus", "--dir", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[:2] == ["error_mv = 1", "error_mv = 0.2"]
+    names = [line.split(" = ")[0] for line in lines[:2]]
+    values = [float(line.split(" = ")[1]) for line in lines[:2]]
+    assert names == ["error_mv", "error_mv"]
+    assert values == pytest.approx([1, 0.2], abs=1e-4)
 
 
 def test_cli_fails_on_missing_file(tmp_path):
