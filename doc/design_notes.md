@@ -87,3 +87,62 @@ In the first OTA the falling step had a slow tail: VG2 stayed 30 to 60 mV above 
 The design keeps the third attempt. It meets every OTA row, both phase-margin rows (67.4 degrees at ff_hot in the stability bench, 62.5 degrees in the ota bench) and the settling time (51.2 ns at ss_hot). The fifth attempt holds the mismatch samples better (one sample 0.008 outside the band) but lowers the slow-corner slew further, to 38.6 V/us at ss_hot, and leaves 0.722 mS of Gm at ss_hot against the 0.7 mS budget. At ss_hot the step is limited by linear settling at a Gm of about 0.74 mS together with the stimulus tail, not by the OTA's slew current (about 108 uA of the 220 uA available). slew_rise, slew_fall, slew_ratio and slew_ratio_mismatch stay on the open list with their best figures.
 
 The first CI run (32 minutes on eight cores, eight simulations at once) still took 206 CPU-minutes, over the 180 that CI may use. Its clock-generator bench took about 410 s a corner, because ngspice caps the step at the 20 ps print step when no step limit is given. With a 0.2 ns limit the bench took 53 s at tt and its figures moved by under 2 ps. `make check` was also set to run at most four simulations at once, since the same offset run had taken 54 s alone and 69 s on average in the CI run. The second CI run (commit 0a9be5a, 52 minutes) still took 205 CPU-minutes, so sharing the cores had lengthened the wall time of each run but not its CPU time, and `make check` again leaves the number of simulations at once to signoff. The run of commit 29a49c0, eight at once again, took 27 minutes and 197 CPU-minutes. The excess over 180 CPU-minutes stays on the open list, and the whole-filter runs, at about twice their budget, are where it must be found.
+
+## The fixture with the ADC input and the receiver's bias source
+
+Every bench now feeds IBIAS from the receiver's PMOS mirror (benches/lib/ibias.sp) on the filter's rail after the 0.5 Ohm supply resistance. In the whole-filter fixture the mirror sits ahead of the supply meter, so `idd_ua` counts only the filter and its controller. The fixture also models the ADC input in place of the fixed 2 pF on VOUT. An lvt transmission gate (W = 10 um NMOS, 20 um PMOS) closes in P2 onto a 2 pF MIM capacitor, and a second gate (5 um and 10 um) resets that capacitor to the AG source in P1. Bench voltage sources copy the filter's P1, P1B, P2 and P2B onto the ADC's gates, because the analog top does not bring its phases out. The settle bench keeps the specification's fixed 2 pF on V2.
+
+The gates are lvt because regular-threshold devices do not conduct at mid-rail at ss_cold. The on-resistance at 0.9 V, from dev runs of a DC sweep, is given below.
+
+| Gate, NMOS and PMOS width | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| nfet_01v8 and pfet_01v8, 5 and 10 um | not run | not run | 51 kOhm | not run |
+| nfet_01v8 and pfet_01v8, 10 and 20 um | not run | not run | 15 kOhm | not run |
+| lvt, 10 and 20 um (the ADC's sampling gate) | 0.22 kOhm | 0.47 kOhm | 0.77 kOhm | 0.15 kOhm |
+
+### OTA2 oscillates in the non-overlap gaps
+
+With the ADC model, the gain at 250 kHz at tt fell from -3.035 dB (fixed 2 pF, commit 08ef983) to -6.456 dB (`signoff sim signoff/auctra.toml corner --corner tt`). In both gaps VOUT swings between 0 and 1.6 V at about 250 MHz. The ADC lets go of VOUT when P2 falls and C_H joins it only when P1 rises, and C_H leaves when P1 falls before the ADC returns in P2. In each gap OTA2 drives only its wires and junctions, with C_B as its feedback.
+
+The stability bench now holds this case as `pm_gap_deg`, with the network's phase pins tied at the gap's levels, since the clock generator can be frozen only in a phase. The figure has no row.
+
+| Corner | pm_gap_deg | Crossover, MHz |
+|---|---|---|
+| tt | -132.4 | 632 |
+| ss_hot | -110.2 | 434 |
+| ss_cold | -126.2 | 403 |
+| ff_hot | -138.2 | 686 |
+
+These come from `signoff sim signoff/auctra.toml stability --corner CORNER`. In the same runs the five phase cases gave 72.5 to 91.2 degrees at tt and 67.5 degrees at the least (ff_hot), and `pm_released_deg` gave 91.2 degrees at tt.
+
+Two dev runs at tt separate the causes. The mirror with the fixed 2 pF load gave -3.031 dB, and the ADC model with an ideal 10 uA source gave -5.561 dB, so the gap carries the error. A private copy of the network that switched C_H on P2B instead of P1 gave 90.1 degrees in the gap but -1.655 dB at 250 kHz, because C_H then reconnects at the ADC's sampling edge. The network and OTA2 must keep VOUT loaded, or OTA2 stable, in both gaps without a kick at the falling edge of P2. Until they do, every whole-filter bench runs with the oscillation.
+
+### The mirror cannot deliver 10 uA into the bias generator
+
+The pin of the bias generator sits at two stacked diodes, and the receiver's mirror needs about 0.25 V across it. Dev runs of the mirror into the bias generator alone gave the figures below.
+
+| Corner | IBIAS, uA | VDD less the pin, V | VBN, V |
+|---|---|---|---|
+| tt | 8.67 | 0.248 | 0.707 |
+| ss_hot | 7.15 | 0.193 | 0.686 |
+| ss_cold | 5.40 | 0.105 | 0.727 |
+| ff_hot | 9.66 | 0.417 | 0.675 |
+
+The supply current at tt fell from 184.7 uA (ideal source) to 159.6 uA (mirror, fixed 2 pF load), and the supply bench now gives 172.8 uA at tt with the ADC model, part of it drawn by the oscillation. The settle bench at tt (`signoff sim signoff/auctra.toml settle --corner tt`) gave 38.6 ns, 81.3 and 75.9 V/us and a ratio of 1.072, and its eight mismatch samples gave ratios of 0.611 to 1.257.
+
+### The start-up check compared each signal only with itself
+
+The start-up measurement now also holds the final levels to absolute windows: V1 and V2 within 50 mV of AG, VBN within 30 mV of its expected level, and the supply current within 20 percent of the supply bench's figure at that corner. The expected levels are one table at the top of measure/benches.py, and a level outside its window fails the bench. With the gap oscillation every corner fails. The levels below were read from the waveforms of `signoff sim signoff/auctra.toml startup --corner CORNER`.
+
+| Corner | V1 less AG, mV | V2 less AG, mV | VBN, V | Supply current, uA (expected) | Time, us |
+|---|---|---|---|---|---|
+| tt | 165.7 | 84.2 | 0.707 | 296.0 (172.8) | 20.8 |
+| ss_hot | 119.7 | 55.2 | 0.686 | 226.6 (143.1) | 23.6 |
+| ss_cold | 27.4 | 4.8 | 0.727 | 169.6 (87.8) | 21.0 |
+| ff_hot | 367.8 | 160.8 | 0.676 | 417.2 (218.7) | 17.8 |
+
+### The test bus was read from the freeze edge
+
+The testbus measurement now reads each integrator 2 us after its select rises, and fails unless the select is at 90 percent of the supply and the frozen phase is still high at that moment. The reference stays the node's value where the frozen phase rises. At tt (`signoff sim signoff/auctra.toml testbus --corner tt`) it gave 0.081 mV for V1 and 836.4 mV for V2, because V2 is still ringing from the gap when P1 rises and freezes. With the fixed 2 pF load in a dev run it gave 0.042 and 0.946 mV.
+
+V2 does not hold the value that the ADC took. In the same dev run V2 stood at 1.0065 V when P2 fell and settled at 1.0106 V in the frozen P1 after the charge shared with C_H, and V1 moved from 0.9704 V to 0.9730 V between the fall of P1 and the frozen P2. Against the values at the falling edges, the bus errors would be 2.6 and 4.0 mV.
