@@ -157,3 +157,62 @@ The first layout passed DRC and LVS at once, but the ota bench's least phase mar
 Five other orders and orientations of the rows, tried on the fourth and fifth layouts, gave 58.9 to 59.3 degrees, so the floorplan no longer sets the figure. In the fourth layout G4N had 76 um of wire and 20.9 fF, and interdigitation spreads each mirror's nets over its whole group. The layout meets the gain row at every corner, but the ota bench's loop cases, which the filter's own row ota_loop_margin holds to 60 degrees, miss it on the extracted core at tt (59.8) and ff_hot (54.6). The OTA's non-dominant poles need that margin back from the circuit, taking the drawn wiring as 12 to 18 fF on each mirror gate (G4N 17.9, G4 15.2, G3 11.7) and 8 to 12 fF on the other internal nodes.
 
 The step to one met1 contact per strip first left DRC errors, because a single-mcon met1 pad of 0.26 by 0.31 um was under the 0.083 um2 minimum area and enclosed its via by only 0.07 um at one end, and the met3 tracks ended 0.08 um past their via3. The strip pads are now 0.4 um tall around the via, and the tracks end 0.2 um past their last via.
+
+## The fixture with the ADC input and the receiver's bias source
+
+Every bench now feeds IBIAS from the receiver's PMOS mirror (benches/lib/ibias.sp) on the filter's rail after the 0.5 Ohm supply resistance. In the whole-filter fixture the mirror sits ahead of the supply meter, so `idd_ua` counts only the filter and its controller. The fixture also models the ADC input in place of the fixed 2 pF on VOUT. An lvt transmission gate (W = 10 um NMOS, 20 um PMOS) closes in P2 onto a 2 pF MIM capacitor, and a second gate (5 um and 10 um) resets that capacitor to the AG source in P1. Bench voltage sources copy the filter's P1, P1B, P2 and P2B onto the ADC's gates, because the analog top does not bring its phases out. The settle bench keeps the specification's fixed 2 pF on V2.
+
+The gates are lvt because regular-threshold devices do not conduct at mid-rail at ss_cold. The on-resistance at 0.9 V, from dev runs of a DC sweep, is given below.
+
+| Gate, NMOS and PMOS width | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| nfet_01v8 and pfet_01v8, 5 and 10 um | not run | not run | 51 kOhm | not run |
+| nfet_01v8 and pfet_01v8, 10 and 20 um | not run | not run | 15 kOhm | not run |
+| lvt, 10 and 20 um (the ADC's sampling gate) | 0.22 kOhm | 0.47 kOhm | 0.77 kOhm | 0.15 kOhm |
+
+### OTA2 oscillates in the non-overlap gaps
+
+With the ADC model, the gain at 250 kHz at tt fell from -3.035 dB (fixed 2 pF, commit 08ef983) to -6.456 dB (`signoff sim signoff/auctra.toml corner --corner tt`). In both gaps VOUT swings between 0 and 1.6 V at about 250 MHz. The ADC lets go of VOUT when P2 falls and C_H joins it only when P1 rises, and C_H leaves when P1 falls before the ADC returns in P2. In each gap OTA2 drives only its wires and junctions, with C_B as its feedback.
+
+The stability bench now holds this case as `pm_gap_deg`, with the network's phase pins tied at the gap's levels, since the clock generator can be frozen only in a phase. The figure has no row.
+
+| Corner | pm_gap_deg | Crossover, MHz |
+|---|---|---|
+| tt | -132.4 | 632 |
+| ss_hot | -110.2 | 434 |
+| ss_cold | -126.2 | 403 |
+| ff_hot | -138.2 | 686 |
+
+These come from `signoff sim signoff/auctra.toml stability --corner CORNER`. In the same runs the five phase cases gave 72.5 to 91.2 degrees at tt and 67.5 degrees at the least (ff_hot), and `pm_released_deg` gave 91.2 degrees at tt.
+
+Two dev runs at tt separate the causes. The mirror with the fixed 2 pF load gave -3.031 dB, and the ADC model with an ideal 10 uA source gave -5.561 dB, so the gap carries the error. A private copy of the network that switched C_H on P2B instead of P1 gave 90.1 degrees in the gap but -1.655 dB at 250 kHz, because C_H then reconnects at the ADC's sampling edge. The network and OTA2 must keep VOUT loaded, or OTA2 stable, in both gaps without a kick at the falling edge of P2. Until they do, every whole-filter bench runs with the oscillation.
+
+### The mirror cannot deliver 10 uA into the bias generator
+
+The pin of the bias generator sits at two stacked diodes, and the receiver's mirror needs about 0.25 V across it. Dev runs of the mirror into the bias generator alone gave the figures below.
+
+| Corner | IBIAS, uA | VDD less the pin, V | VBN, V |
+|---|---|---|---|
+| tt | 8.67 | 0.248 | 0.707 |
+| ss_hot | 7.15 | 0.193 | 0.686 |
+| ss_cold | 5.40 | 0.105 | 0.727 |
+| ff_hot | 9.66 | 0.417 | 0.675 |
+
+The supply current at tt fell from 184.7 uA (ideal source) to 159.6 uA (mirror, fixed 2 pF load), and the supply bench now gives 172.8 uA at tt with the ADC model, part of it drawn by the oscillation. The settle bench at tt (`signoff sim signoff/auctra.toml settle --corner tt`) gave 38.6 ns, 81.3 and 75.9 V/us and a ratio of 1.072, and its eight mismatch samples gave ratios of 0.611 to 1.257.
+
+### The start-up check compared each signal only with itself
+
+The start-up measurement now also holds the final levels to absolute windows: V1 and V2 within 50 mV of AG, VBN within 30 mV of its expected level, and the supply current within 20 percent of the supply bench's figure at that corner. The expected levels are one table at the top of measure/benches.py, and a level outside its window fails the bench. With the gap oscillation every corner fails. The levels below were read from the waveforms of `signoff sim signoff/auctra.toml startup --corner CORNER`.
+
+| Corner | V1 less AG, mV | V2 less AG, mV | VBN, V | Supply current, uA (expected) | Time, us |
+|---|---|---|---|---|---|
+| tt | 165.7 | 84.2 | 0.707 | 296.0 (172.8) | 20.8 |
+| ss_hot | 119.7 | 55.2 | 0.686 | 226.6 (143.1) | 23.6 |
+| ss_cold | 27.4 | 4.8 | 0.727 | 169.6 (87.8) | 21.0 |
+| ff_hot | 367.8 | 160.8 | 0.676 | 417.2 (218.7) | 17.8 |
+
+### The test bus was read from the freeze edge
+
+The testbus measurement now reads each integrator 2 us after its select rises, and fails unless the select is at 90 percent of the supply and the frozen phase is still high at that moment. The reference stays the node's value where the frozen phase rises. At tt (`signoff sim signoff/auctra.toml testbus --corner tt`) it gave 0.081 mV for V1 and 836.4 mV for V2, because V2 is still ringing from the gap when P1 rises and freezes. With the fixed 2 pF load in a dev run it gave 0.042 and 0.946 mV.
+
+V2 does not hold the value that the ADC took. In the same dev run V2 stood at 1.0065 V when P2 fell and settled at 1.0106 V in the frozen P1 after the charge shared with C_H, and V1 moved from 0.9704 V to 0.9730 V between the fall of P1 and the frozen P2. Against the values at the falling edges, the bus errors would be 2.6 and 4.0 mV.
