@@ -1,10 +1,10 @@
 * Bias generator testbench
 
 * Supply and bias current
+.include benches/lib/ibias.sp
 Vsupply vsupply 0 dc {vdd} pwl(0 0 10u {vdd})
 Rsupply vsupply vdd 0.5
-Ibias vdd ibias dc 10u
-Rbias vdd ibias 10Meg
+xsource ibias vdd 0 ibias_source
 Vground agsource 0 dc 0.9
 Rground agsource ag 100
 
@@ -40,6 +40,10 @@ echo "vntri = $&vntriop"
 echo "vptri = $&vptriop"
 let idd = i(vidd)*1e6
 echo "idd_ua = $&idd"
+
+* Read the pin's headroom to VDD for the receiver's PMOS source
+let headroom = v(vdd) - v(ibias)
+echo "ibias_headroom_v = $&headroom"
 
 echo "bias: start-up from a 10 us supply ramp"
 tran 50n 60u uic

@@ -1,12 +1,12 @@
 * OTA loop, gain and slew testbench
 
 * Supply, analog ground and bias current
+.include benches/lib/ibias.sp
 Vsupply vsupply 0 dc {vdd} ac 0
 Rsupply vsupply vdd 0.5
 Vground agsource 0 dc 0.9
 Rground agsource ag 100
-Ibias vdd ibias dc 10u
-Rbias vdd ibias 10Meg
+xsource ibias vdd 0 ibias_source
 
 * Bias generator on the same supply
 Xbias ibias vbn vbp vcn vcp vntri vptri vdd 0 bias
@@ -42,6 +42,10 @@ X1 a b cap20
 X2 a b unitcap
 X3 a b unitcap
 .ends cap22
+.subckt cap44 a b
+X1 a b cap22
+X2 a b cap22
+.ends cap44
 .subckt cap23 a b
 X1 a b cap20
 X2 a b unitcap
@@ -63,7 +67,7 @@ Rs1b m1a ag 1k
 Rs1c sum1 n1c 1k
 Xc1c n1c m1c cap5
 Rs1d m1c ag 1k
-Xcl1 out1 0 cap22
+Xcl1 out1 0 cap44
 Rs1e out1 n1e 1k
 Xc1e n1e m1e cap5
 Rs1f m1e ag 1k
@@ -73,7 +77,7 @@ Xota2 ag inn2 out2 vbn vbp vcn vcp vntri vptri vdd 0 ota
 Vinject2 inn2 sum2 dc 0 ac 0
 Rdc2 out2 inn2 1T
 Xca2 sum2 out2 cap23
-Xcl2 out2 0 cap22
+Xcl2 out2 0 cap44
 
 * Case 3, OTA2 integrating
 Xota3 ag inn3 out3 vbn vbp vcn vcp vntri vptri vdd 0 ota
@@ -127,13 +131,10 @@ Vgm inng ag dc 0 ac 0
 Vheldg outg heldg dc 0
 Vheldgs heldg 0 dc 0.9
 
-* Slew current, input overdriven by 0.3 V each way, output held at AG
-Xotaup ag innup outup vbn vbp vcn vcp vntri vptri vdd 0 ota
-Vup innup ag dc -0.3
-Vheldup outup 0 dc 0.9
-Xotadown ag inndown outdown vbn vbp vcn vcp vntri vptri vdd 0 ota
-Vdown inndown ag dc 0.3
-Vhelddown outdown 0 dc 0.9
+* Drive current against a DC input, output held at AG
+Xotadrive ag inndrive outdrive vbn vbp vcn vcp vntri vptri vdd 0 ota
+Vdrive inndrive ag dc 0
+Vhelddrive outdrive 0 dc 0.9
 
 .control
 set num_threads=1
@@ -141,10 +142,32 @@ set num_threads=1
 echo "ota: operating point"
 op
 let iq = i(viq)*1e6
-let slewup = i(vheldup)*1e6
-let slewdown = -i(vhelddown)*1e6
-let slewratio = slewup/slewdown
 echo "iq_ua = $&iq"
+
+echo "ota: drive current from -0.4 V to 0.4 V of input"
+* Sweep INN in 50 mV steps, so index 0 is -0.4 V, 8 is 0 and 16 is 0.4 V.
+* A falling INN makes the OTA source current, which enters Vhelddrive.
+dc vdrive -0.4 0.4 0.05
+let drive = i(vhelddrive)*1e6
+let upsmall = drive[6]
+let uplarge = drive[0]
+let uprise = drive[0] - drive[1]
+let downsmall = -drive[10]
+let downlarge = -drive[16]
+let downrise = drive[15] - drive[16]
+let slewup = drive[2]
+let slewdown = -drive[14]
+let ratiosmall = upsmall/downsmall
+let ratiolarge = uplarge/downlarge
+let slewratio = slewup/slewdown
+echo "drive_up_small_ua = $&upsmall"
+echo "drive_down_small_ua = $&downsmall"
+echo "drive_up_large_ua = $&uplarge"
+echo "drive_down_large_ua = $&downlarge"
+echo "drive_up_rise_ua = $&uprise"
+echo "drive_down_rise_ua = $&downrise"
+echo "drive_ratio = $&ratiosmall"
+echo "drive_ratio = $&ratiolarge"
 echo "slew_up_ua = $&slewup"
 echo "slew_down_ua = $&slewdown"
 echo "slew_ratio = $&slewratio"

@@ -4,38 +4,47 @@
 
 .subckt bias IBIAS VBN VBP VCN VCP VNTRI VPTRI VDD VSS
 
-* Take IBIAS into a stacked diode
-XMN0 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, twice the clock-generator unit
-XMN0C IBIAS IBIAS VBN VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keeps the pin above VBN for the source's headroom
+* Take IBIAS into one diode
+XMN0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, one Vgs keeps the pin low for the receiver's PMOS source
 
 * Make VBP
-XMN1 N1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
-XMN1C VBP IBIAS N1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode from the input pin, so VBP never waits on VCN
-XMP1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the OTA follower source
+XMN1 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
+XMP1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the OTA's I0 source
 
-* Make VCN
-XMP2 VCN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
-XMN2 VCN VCN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long lvt diode puts VCN near 1.1 V for the OTA pair cascodes
+* Return VBN through a second diode
+* VBN is a copy of the pin's current, so noise on the pin reaches the OTAs and
+* the clock generator only through two decoupled mirrors.
+XMP6 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
+XMN6 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA per um, the density of every VBN source
+
+* Make VCN from one cascode finger over a triode level device
+* The pair's drain must sit between its tail, which follows AG down by one
+* input Vgs, and the mirror gate above it. The generator has no AG, so a long
+* lvt device in triode sets that level and follows the tail's rise with
+* temperature, where a copy of the input device would fall.
+XMP2 VCN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5 uA, one cascode finger's share of I0
+XMN2C VCN VCN N2 VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ one finger of M2A
+XMN2A N2 VCN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ puts the pair drains 0.16 to 0.26 V over the tail
 
 * Make VCP from a replica of the down-path mirror stack
 XMN3 N3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
 XMN3C VCP VCN N3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
-XMP3C VCP VCP S3R VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.2 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ M4CN at the OTA current density
-XMP3A S3R VCP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow, puts M4AN about 0.3 V into saturation
+XMP3C VCP VCP S3R VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMP3A S3R VCP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow, puts M4AN well into saturation
 
-* Make VPTRI from a replica of the pull-up nonlinear mirror stack
-* The replica input device MP4A is held at the edge of saturation, so the
-* OTA's M4A sits at the same edge and drops into triode on a large current.
-XMN4 N4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
-XMN4C VPTRI VCN N4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
-XMP4C VPTRI VPTRI S4R VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.2 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ M4C at the OTA current density
-XMP4A S4R VPTRI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, edge of saturation
+* Make VPTRI from one finger of the pull-up nonlinear mirror
+* The replica carries one finger's share of M4A's quiescent current, so M4A
+* sits at the replica's edge of saturation at every corner.
+XMN4 N4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5 uA
+XMN4C VPTRI VCN N4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode
+XMP4C VPTRI VPTRI S4R VDD sky130_fd_pr__pfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger of M4C
+XMP4A S4R VPTRI VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.2 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ one finger of M4A
 
-* Make VNTRI from a replica of the pull-down nonlinear mirror stack
-XMP5 N5 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
+* Make VNTRI from one finger of the pull-down nonlinear mirror
+XMP5 N5 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5 uA
 XMP5C VNTRI VCP N5 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode
-XMN5C VNTRI VNTRI S5R VSS sky130_fd_pr__nfet_01v8 w=1.33 l=0.5 ad=0.386 as=0.386 pd=3.24 ps=3.24 $ M3C at the OTA current density
-XMN5A S5R VNTRI VSS VSS sky130_fd_pr__nfet_01v8 w=0.44 l=2.6 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ sets the pull-down boost
+XMN5C VNTRI VNTRI S5R VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one finger of M3C
+XMN5A S5R VNTRI VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one finger of M3A
 
 * Decouple each line to its own rail
 XCBP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF

@@ -17,7 +17,7 @@ BRANCHES = [
     ("C_d", "XCDAMPING", 5, "damping_bottom", "damping_top"),
     ("C_A", "XCA", 23, "V1", "VG1"),
     ("C_B", "XCB", 9, "V2", "VG2"),
-    ("C_L1", "XCL1", 22, "V1", "VSS"),
+    ("C_L1", "XCL1", 44, "V1", "VSS"),
     ("C_H", "XCH", 20, "hold_bottom", "VSS"),
 ]
 

@@ -67,8 +67,8 @@ XDDAMPING_TOP_AG damping_top P1EB damping_top VSS sky130_fd_pr__nfet_03v3_nvt W=
 * through P1 with only about 0.6 pF of load and too little phase margin. C_H puts 2 pF on V2
 * in P1 only, so P2 settling is untouched, and the held value returns once the loop has
 * corrected the charge shared with C_H.
-XNHOLD_V2 V2 P1 hold_bottom VSS sky130_fd_pr__nfet_01v8_lvt W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 3 ns into C_H at ss_cold
-XPHOLD_V2 V2 P1B hold_bottom VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ carries 0.9 to 1.2 V where the NMOS is off
+XNHOLD_V2 V2 P1 hold_bottom VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, so C_H still loads OTA2 above its crossover at ss_cold
+XPHOLD_V2 V2 P1B hold_bottom VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ carries 0.9 to 1.2 V where the NMOS is off
 
 * Unit capacitors, generated
 * C_in, 5 units
@@ -129,7 +129,7 @@ XCB_6 VG2 V2 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
 XCB_7 VG2 V2 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
 XCB_8 VG2 V2 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
 XCB_9 VG2 V2 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
-* C_L1, 22 units
+* C_L1, 44 units
 XCL1_1 VSS V1 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
 XCL1_2 VSS V1 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
 XCL1_3 VSS V1 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
@@ -152,6 +152,28 @@ XCL1_19 VSS V1 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
 XCL1_20 VSS V1 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
 XCL1_21 VSS V1 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
 XCL1_22 VSS V1 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
+XCL1_23 VSS V1 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
+XCL1_24 VSS V1 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
+XCL1_25 VSS V1 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
+XCL1_26 VSS V1 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
+XCL1_27 VSS V1 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
+XCL1_28 VSS V1 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
+XCL1_29 VSS V1 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
+XCL1_30 VSS V1 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
+XCL1_31 VSS V1 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
+XCL1_32 VSS V1 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
+XCL1_33 VSS V1 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
+XCL1_34 VSS V1 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
+XCL1_35 VSS V1 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
+XCL1_36 VSS V1 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
+XCL1_37 VSS V1 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
+XCL1_38 VSS V1 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
+XCL1_39 VSS V1 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
+XCL1_40 VSS V1 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
+XCL1_41 VSS V1 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
+XCL1_42 VSS V1 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
+XCL1_43 VSS V1 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
+XCL1_44 VSS V1 sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
 * C_H, 20 units
 XCH_1 VSS hold_bottom sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
 XCH_2 VSS hold_bottom sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 $ 0.1 pF unit
