@@ -216,3 +216,32 @@ The start-up measurement now also holds the final levels to absolute windows: V1
 The testbus measurement now reads each integrator 2 us after its select rises, and fails unless the select is at 90 percent of the supply and the frozen phase is still high at that moment. The reference stays the node's value where the frozen phase rises. At tt (`signoff sim signoff/auctra.toml testbus --corner tt`) it gave 0.081 mV for V1 and 836.4 mV for V2, because V2 is still ringing from the gap when P1 rises and freezes. With the fixed 2 pF load in a dev run it gave 0.042 and 0.946 mV.
 
 V2 does not hold the value that the ADC took. In the same dev run V2 stood at 1.0065 V when P2 fell and settled at 1.0106 V in the frozen P1 after the charge shared with C_H, and V1 moved from 0.9704 V to 0.9730 V between the fall of P1 and the frozen P2. Against the values at the falling edges, the bus errors would be 2.6 and 4.0 mV.
+
+## The repaired class-AB drive
+
+The review of the built filter found the OTA's drive clipped at ss_hot and its two nonlinear mirrors biased by replicas that did not copy them. The OTA and the bias generator were rebuilt, and each attempt below ran as dev runs of the ota, settle and stability decks on a parametrized private copy of the cells (schematic, `--samples 0` unless stated). Currents are at ss_hot with OTA2's output held at AG. Ratios are sourced over sunk current, or rising over falling slew.
+
+| Attempt | What changed | Finding |
+|---|---|---|
+| 1 | Replicas as one-finger copies (M4A and M3A copied with their cascodes), narrow cascodes (0.8 um and 0.5 um fingers), input devices 12 um | Both mirrors sat deep in triode at rest: 25 uA of output imbalance at zero input, and 2 mS of Gm gave 19 to 26 degrees in the OTA1 hold case |
+| 2 | Wide weak-inversion cascodes, so that each mirror input starts in saturation | The sourced current still clipped near 250 uA: FU sat at 1.54 V at -0.1 V of input, so the 8 um self-biased cascode M6 left M4B in triode. M5 starved M3B the same way |
+| 3 | M5 and M6 at 24 to 48 um | Settle slew at ss_hot rose to 90 V/us, but the wide cascode gates on G4 and G3 cost up to 15 degrees of phase margin |
+| 4 | Both PMOS mirrors nonlinear on VPTRI, M3 linear | Gm doubled at rest, and the NMOS mirror's own edge still boosted at large current: slew ratio 0.43 to 1.45 over the corners |
+| 5 | Back to one nonlinear mirror each way, M3A sized for twice I0 against its replica, M5, M6 and M7 at 12 to 16 um | Settle slew ratio 1.17 (ss_hot), 1.25 (ff_hot), 1.04 (tt), 0.96 (ss_cold), but 48.8 and 41.6 V/us at ss_hot |
+| 6 | Down-path output gain 1.5 (M3B twelve fingers against eight), pull-up floor raised to 6.25 uA so both outputs rest at 22.5 uA, input devices 10 um, M3C fingers 12 um | Adopted |
+
+Two faults of the plan showed up on the way. At ss_cold the first VCN replica (a copy of one cascode finger over a copy of one input finger) put VCN at 1.30 V, 15 mV of drain-source voltage on the pair cascodes and 50 dB of OTA supply rejection. The pair drain must sit between the tail, which follows AG down by one input Vgs and so rises with temperature, and the mirror gate above it, and the generator has no AG. VCN now comes from one cascode finger over a long lvt device in triode, which puts the pair drains 0.16 to 0.26 V over the tail at every corner. The OTA1 hold loop also had 57 degrees at ff_hot in the stability bench once Gm rose above 1 mS, so C_L1 was raised from 2.2 pF to 4.4 pF, which brings OTA1's hold crossover to half of OTA2's and costs nothing in integrator 1's settling (its P1 step is at most 0.13 V).
+
+The adopted OTA, schematic (`signoff sim signoff/auctra.toml BENCH --corner C`, commit 9b6ed72):
+
+| Figure | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Sourced current at 0.1 V, 0.4 V of input, uA | 269, 500 | 178, 351 | 220, 375 | 227, 609 |
+| Sunk current at 0.1 V, 0.4 V of input, uA | 182, 683 | 166, 478 | 166, 468 | 195, 735 |
+| Static ratio at 0.1 V, 0.4 V | 1.48, 0.73 | 1.07, 0.73 | 1.33, 0.80 | 1.17, 0.83 |
+| Settle slew rise, fall, V/us | 114.5, 116.4 | 67.7, 64.4 | 78.6, 69.9 | 165.4, 177.3 |
+| Settle slew ratio | 0.98 | 1.05 | 1.12 | 0.93 |
+| Gm, mS | 1.42 | 1.20 | 1.48 | 1.37 |
+| Least phase margin, ota and stability benches, deg | 68.9, 73.2 | 73.4, 76.8 | 73.0, 77.0 | 64.3, 69.5 |
+
+The static ratio misses at tt and ss_cold at 0.1 V and at tt and ss_hot at 0.4 V, while the settle ratio holds at every corner. At 0.1 V the pull-up mirror's boost outgrows the pull-down's at 27 C and below, and at 0.4 V the pull-up side is limited by its tail node X, which reaches VSS as INN falls (X sits one input Vgs, 0.5 V or more, under INN), while the pull-down side's tail Y stays put. Under mismatch (8 samples at tt) the settle ratio spans 0.77 to 1.34 and the static ratio 0.69 to 1.88. The falling slew spreads from 85 to 151 V/us while the rising slew stays within 109 to 116 V/us, so the pull-down path, with its 0.5 um replica finger and small M3A, is the one that mismatch moves. ota_drive_ratio, ota_drive_ratio_mismatch and slew_ratio_mismatch stay on the open list with these figures.
