@@ -63,12 +63,30 @@ XNDAMPING_TOP_AG damping_top P1E AG VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 ad
 XDDAMPING_TOP_AG damping_top P1EB damping_top VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half-size dummy
 
 * Hold load switch
-* The ADC releases V2 after it samples at the end of P2, which would leave OTA2 holding V2
-* through P1 with only about 0.6 pF of load and too little phase margin. C_H puts 2 pF on V2
-* in P1 only, so P2 settling is untouched, and the held value returns once the loop has
-* corrected the charge shared with C_H.
-XNHOLD_V2 V2 P1 hold_bottom VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, so C_H still loads OTA2 above its crossover at ss_cold
-XPHOLD_V2 V2 P1B hold_bottom VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ carries 0.9 to 1.2 V where the NMOS is off
+* The ADC releases V2 when it samples at the fall of P2, and OTA2 alone, with
+* the network's switches open, is not stable into the few hundred fF that are
+* left. C_H therefore holds 2 pF on V2 from just after that fall until P2 rises
+* again, through both non-overlap gaps and P1, so P2 settling is untouched.
+XNHOLD_V2 V2 HOLD hold_bottom VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, so C_H still loads OTA2 above its crossover at ss_cold
+XPHOLD_V2 V2 HOLDB hold_bottom VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ carries 0.9 to 1.2 V where the NMOS is off
+
+* Delay the fall of P2 for the hold phase
+* Join C_H 2 to 3 ns after P2 falls, once the ADC's switch is off, because
+* charge shared with C_H while the ADC still samples moves the sample.
+XNLATE1 p2_late_bar P2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the delay
+XPLATE1 p2_late_bar P2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the delay
+XNLATE2 p2_late p2_late_bar VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the delay
+XPLATE2 p2_late p2_late_bar VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the delay
+
+* Make the hold phase, low in P2 and until the late copy of P2 has fallen
+XNHOLD_P2 HOLD P2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drops HOLD as soon as P2 rises
+XNHOLD_LATE HOLD p2_late VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+XPHOLD_P2 hold_stack P2 VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ series pair into the switch gate
+XPHOLD_LATE HOLD p2_late hold_stack VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ series pair into the switch gate
+XNHOLDB HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 24 um PMOS gate
+XPHOLDB HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ twice the nfet for equal edges
+CwHOLD HOLD VSS 2f $ 20 um of met1
+CwHOLDB HOLDB VSS 2f $ 20 um of met1
 
 * Unit capacitors, generated
 * C_in, 5 units

@@ -7,6 +7,7 @@ from .signals import (crossings, gain_db, high_intervals, sample, settling_time,
 from .waves import MeasureError, read_table
 
 SETTLE_S = 5e-6
+ADC_HOLD_S = 4e-9
 FROZEN_S = 1e-6
 BUS_READ_S = 2e-6
 SELECT_HIGH = 0.9
@@ -45,6 +46,15 @@ def p2_falls(table, start=SETTLE_S):
     return edges
 
 
+def adc_samples(table, edges):
+    """The ADC's held samples, read inside the gap after each falling edge of P2.
+
+    The ADC's switch opens at the falling edge and kicks VOUT as it does, so the value
+    that counts is the one left on the ADC's capacitor, read before P1 resets it.
+    """
+    return sample(table["time"], table["adc"], edges + ADC_HOLD_S)
+
+
 def fit_window(edges, freq, periods):
     """Edges covering a whole number of signal periods from the first edge."""
     span = periods / freq
@@ -54,11 +64,10 @@ def fit_window(edges, freq, periods):
 
 
 def sine_gain(table, freq, periods):
-    """Gain of VOUT against VIN at freq, sampled at each falling edge of P2."""
+    """Gain of the ADC's samples against VIN at freq, taken at each falling edge of P2."""
     edges = fit_window(p2_falls(table), freq, periods)
-    time = table["time"]
-    vout = sample(time, table["vout"], edges)
-    vin = sample(time, table["vin"], edges)
+    vout = adc_samples(table, edges)
+    vin = sample(table["time"], table["vin"], edges)
     return {"gain_db": gain_db(edges, vout, vin, freq)}
 
 
@@ -79,7 +88,7 @@ def ripple(table):
     freq = 100e3
     edges = fit_window(p2_falls(table), freq, 5)
     time = table["time"]
-    _, out_amp, _ = sine_fit(edges, sample(time, table["vout"], edges), freq)
+    _, out_amp, _ = sine_fit(edges, adc_samples(table, edges), freq)
     _, vdd_amp, _ = sine_fit(edges, sample(time, table["vdd"], edges), freq)
     if out_amp[0] <= 0:
         raise MeasureError("no ripple at VOUT to compare")
@@ -90,15 +99,14 @@ def thd(table):
     """THD at 50 kHz from harmonics 2 to 5 over two periods."""
     freq = 50e3
     edges = fit_window(p2_falls(table), freq, 2)
-    vout = sample(table["time"], table["vout"], edges)
+    vout = adc_samples(table, edges)
     return {"thd_db": thd_db(edges, vout, freq, highest=5)}
 
 
 def offset(table):
-    """Mean of the VOUT samples less AG."""
+    """Mean of the ADC's samples less AG."""
     edges = p2_falls(table)
-    time = table["time"]
-    difference = sample(time, table["vout"], edges) - sample(time, table["ag"], edges)
+    difference = adc_samples(table, edges) - sample(table["time"], table["ag"], edges)
     return {"vos_mv": 1e3 * float(np.mean(difference))}
 
 
@@ -311,12 +319,12 @@ def stability(table):
 
 
 COLUMNS = {
-    "passband": ("p2", "vout", "vin"),
-    "corner": ("p2", "vout", "vin"),
-    "response": ("p2", "vout", "vin"),
-    "thd": ("p2", "vout"),
-    "ripple": ("p2", "vout", "vdd"),
-    "offset": ("p2", "vout", "ag"),
+    "passband": ("p2", "adc", "vin"),
+    "corner": ("p2", "adc", "vin"),
+    "response": ("p2", "adc", "vin"),
+    "thd": ("p2", "adc"),
+    "ripple": ("p2", "adc", "vdd"),
+    "offset": ("p2", "adc", "ag"),
     "settle": ("p2", "frz2", "v2"),
     "testbus": ("p1", "p2", "v1", "v2", "tbus", "sel1", "sel2"),
     "startup": ("vsupply", "p2", "idd", "vbn", "v1", "v2", "ag"),
