@@ -218,6 +218,21 @@ def last_exit(times, values, final, band, origin):
     return max(0.0, times[outside[-1]] - origin)
 
 
+def period_means(time, values, edges):
+    """Time average of values over each interval between successive edges.
+
+    The simulator's time steps crowd around the clock edges, where the supply current
+    spikes, so a plain mean of the samples would weigh the spikes far too much.
+    """
+    means = []
+    for start, end in zip(edges[:-1], edges[1:]):
+        inside = (time > start) & (time < end)
+        t = np.concatenate(([start], time[inside], [end]))
+        v = np.concatenate((sample(time, values, start), values[inside], sample(time, values, end)))
+        means.append(float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t))) / (end - start))
+    return np.array(means)
+
+
 def startup(table, corner):
     """Time from the end of the supply ramp until bias, current and both integrators settle.
 
@@ -242,7 +257,7 @@ def startup(table, corner):
     edges = edges[edges > ramp_end]
     if edges.size < 20:
         raise MeasureError("clock not running after the ramp")
-    idd = np.array([np.mean(table["idd"][(time >= a) & (time < b)]) for a, b in zip(edges[:-1], edges[1:])])
+    idd = period_means(time, table["idd"], edges)
 
     # Take the final levels
     tail = time >= time[-1] - 1e-6

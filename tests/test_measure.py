@@ -471,3 +471,15 @@ def test_cli_fails_on_missing_file(tmp_path):
 
 def test_cli_fails_on_unknown_bench(tmp_path):
     assert cli.main(["nobench", "--dir", str(tmp_path)]) == 1
+
+
+def test_period_means_weigh_time_not_samples():
+    # A 1 ns spike of 1 mA on 100 uA, sampled 100 times inside the spike and 10 times outside
+    quiet = np.linspace(0, 199e-9, 10)
+    spike = np.linspace(199.5e-9, 200.5e-9, 100)
+    tail = np.linspace(201e-9, 400e-9, 10)
+    time = np.concatenate((quiet, spike, tail))
+    current = np.where(np.abs(time - 200e-9) <= 0.5e-9, 1e-3, 100e-6)
+    means = benches.period_means(time, current, np.array([0.0, 400e-9]))
+    assert means[0] == pytest.approx(100e-6 + 0.9e-3 * 1e-9 / 400e-9, rel=0.02)
+    assert np.mean(current) > 5 * means[0]
