@@ -7,6 +7,7 @@ from .signals import (crossings, gain_db, high_intervals, sample, settling_time,
 from .waves import MeasureError, read_table
 
 SETTLE_S = 5e-6
+SELECT_LEAD_S = 5e-9
 ADC_HOLD_S = 4e-9
 FROZEN_S = 1e-6
 BUS_READ_S = 2e-6
@@ -169,7 +170,7 @@ def held_phases(time, phase, level, shortest):
 
 
 def testbus(table):
-    """Each integrator on the bus 2 us after its select rises, against its own held value."""
+    """Each integrator on the bus 2 us after its select rises, against its own value just before."""
     time = table["time"]
     phases = {name: high_intervals(time, table[name], half_level(table[name])) for name in ("p1", "p2")}
     lengths = [end - start for intervals in phases.values() for start, end in intervals]
@@ -201,7 +202,12 @@ def testbus(table):
         if sample(time, table[select], read)[0] < SELECT_HIGH * np.max(table[phase]):
             raise MeasureError(f"{select.upper()} is not fully high when the bus is read")
 
-        held = sample(time, table[node], start)[0]
+        # Take the node's held value just before the bus joins it
+        # The switches that close as the frozen phase starts kick the node for some tens of
+        # ns, so its value at the phase edge is not the value that the integrator holds.
+        if rises[0] - SELECT_LEAD_S <= start:
+            raise MeasureError(f"{select.upper()} rises before the frozen {phase.upper()} has settled")
+        held = sample(time, table[node], rises[0] - SELECT_LEAD_S)[0]
         bus = sample(time, table["tbus"], read)[0]
         errors.append(1e3 * abs(bus - held))
 

@@ -285,6 +285,15 @@ def test_bus_is_read_two_us_after_the_select(tmp_path):
     assert figures["error_mv"] == pytest.approx([0.5, 0.5], abs=1e-4)
 
 
+def test_bus_ignores_the_kick_at_the_freeze(tmp_path):
+    record = bus_record(0.5e-3, 0.5e-3)
+    time = record["time"]
+    kicked = (time >= FREEZE1[0]) & (time < FREEZE1[0] + 50e-9)
+    record["v2"][kicked] += 3e-3
+    figures = measure_bus(tmp_path, record)
+    assert figures["error_mv"] == pytest.approx([0.5, 0.5], abs=1e-4)
+
+
 def test_bus_reports_shortest_phase(tmp_path):
     figures = measure_bus(tmp_path, bus_record(0, 0, short_phase=40e-9))
     assert figures["phase_min_ns"] == pytest.approx(40, abs=1)
