@@ -100,6 +100,22 @@ let rises[0] = rise1_a
 let rises[1] = rise2_a
 let early_rise_ns = 1e9*vecmin(rises)
 
+* Measure the lag of each dummy phase behind its early phase
+* Pair the nth fall of an early phase after 0.25 us with the nth rise of its dummy phase. The
+* pairs hold because 0.25 us lies in a quiet part of the period. A negative lag means that the
+* dummy turns on first.
+let lags = vector(112)
+let index = 0
+while index lt 56
+  let count = index + 1
+  meas tran dummy1_$&count trig v(P1E) val=$&vh fall=$&count td=0.25u targ v(P1EB) val=$&vh rise=$&count td=0.25u
+  meas tran dummy2_$&count trig v(P2E) val=$&vh fall=$&count td=0.25u targ v(P2EB) val=$&vh rise=$&count td=0.25u
+  let lags[2*index] = dummy1_$&count
+  let lags[2*index+1] = dummy2_$&count
+  let index = index + 1
+end
+let dummy_lag_ns = 1e9*vecmin(lags)
+
 * Measure the phase high times
 meas tran high1_a trig v(P1) val=$&vh rise=1 td=1.15u targ v(P1) val=$&vh fall=1 td=1.15u
 meas tran high2_a trig v(P2) val=$&vh rise=1 td=1.05u targ v(P2) val=$&vh fall=1 td=1.05u
@@ -156,6 +172,7 @@ echo "gap_max_ns = $&gap_max_ns"
 echo "advance_ns = $&advance_ns"
 echo "advance_max_ns = $&advance_max_ns"
 echo "early_rise_ns = $&early_rise_ns"
+echo "dummy_lag_ns = $&dummy_lag_ns"
 echo "phase_ns = $&phase_ns"
 echo "edge_ns = $&edge_ns"
 echo "overlap_ns = $&overlap_ns"
