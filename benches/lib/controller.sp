@@ -18,11 +18,12 @@ adrive [frz1_d frz2_d sel1_d sel2_d step_d] [frz1_a frz2_a sel1_a sel2_a step_a]
 .model ctl_drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 
 * Buffer each output at transistor level
-xbuf_frz1 frz1_a VSS VSS VDD VDD FRZ1 sky130_fd_sc_hd__buf_2
-xbuf_frz2 frz2_a VSS VSS VDD VDD FRZ2 sky130_fd_sc_hd__buf_2
-xbuf_sel1 sel1_a VSS VSS VDD VDD SEL1 sky130_fd_sc_hd__buf_2
-xbuf_sel2 sel2_a VSS VSS VDD VDD SEL2 sky130_fd_sc_hd__buf_2
-xbuf_step step_a VSS VSS VDD VDD STEP sky130_fd_sc_hd__buf_2
+* Use buf_1, the kit's smallest buffer, to keep the device count of the whole-filter runs down
+xbuf_frz1 frz1_a VSS VSS VDD VDD FRZ1 sky130_fd_sc_hd__buf_1
+xbuf_frz2 frz2_a VSS VSS VDD VDD FRZ2 sky130_fd_sc_hd__buf_1
+xbuf_sel1 sel1_a VSS VSS VDD VDD SEL1 sky130_fd_sc_hd__buf_1
+xbuf_sel2 sel2_a VSS VSS VDD VDD SEL2 sky130_fd_sc_hd__buf_1
+xbuf_step step_a VSS VSS VDD VDD STEP sky130_fd_sc_hd__buf_1
 
 * Estimate the routes to the analog top, met2 at 0.08 fF/um
 CwFRZ1 FRZ1 VSS 8f $ to the clock generator, 100 um
