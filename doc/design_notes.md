@@ -87,3 +87,154 @@ In the first OTA the falling step had a slow tail: VG2 stayed 30 to 60 mV above 
 The design keeps the third attempt. It meets every OTA row, both phase-margin rows (67.4 degrees at ff_hot in the stability bench, 62.5 degrees in the ota bench) and the settling time (51.2 ns at ss_hot). The fifth attempt holds the mismatch samples better (one sample 0.008 outside the band) but lowers the slow-corner slew further, to 38.6 V/us at ss_hot, and leaves 0.722 mS of Gm at ss_hot against the 0.7 mS budget. At ss_hot the step is limited by linear settling at a Gm of about 0.74 mS together with the stimulus tail, not by the OTA's slew current (about 108 uA of the 220 uA available). slew_rise, slew_fall, slew_ratio and slew_ratio_mismatch stay on the open list with their best figures.
 
 The first CI run (32 minutes on eight cores, eight simulations at once) still took 206 CPU-minutes, over the 180 that CI may use. Its clock-generator bench took about 410 s a corner, because ngspice caps the step at the 20 ps print step when no step limit is given. With a 0.2 ns limit the bench took 53 s at tt and its figures moved by under 2 ps. `make check` was also set to run at most four simulations at once, since the same offset run had taken 54 s alone and 69 s on average in the CI run. The second CI run (commit 0a9be5a, 52 minutes) still took 205 CPU-minutes, so sharing the cores had lengthened the wall time of each run but not its CPU time, and `make check` again leaves the number of simulations at once to signoff. The run of commit 29a49c0, eight at once again, took 27 minutes and 197 CPU-minutes. The excess over 180 CPU-minutes stays on the open list, and the whole-filter runs, at about twice their budget, are where it must be found.
+
+## Each dummy phase now follows its own early phase
+
+A review of the built filter found that P1EB and P2EB rose one inverter stage before P1E and P2E fell, so each dummy turned on while its switch still conducted. The clock generator now drives each dummy phase from an inverter whose input is its own early phase, so a dummy can only turn on after its switch has turned off. The clock-generator bench reports the lag as `dummy_lag_ns`, the shortest time from an early phase falling through half supply to its dummy phase rising through half supply, over both phases and every period of the run. The row `clock_dummy_lag` holds it at 0 ns or more at every corner.
+
+The generator was rebuilt at the same time with fewer devices, 81 transistors and two 9 fF MIM capacitors in place of 98 transistors.
+
+| Part | Transistors | Function |
+|---|---|---|
+| Freeze gate | 10 | CLK gated by FRZ1 and FRZ2 |
+| Each phase | 24 | request gate, early-phase and dummy-phase drivers, current-starved advance delay, two sharpening inverters, phase and complement drivers, current-starved gap delay |
+| Step latch | 11 | a window that opens when P1 falls and closes as busy1 falls through a high threshold, an lvt PMOS pass device, a latch with a weak keeper and a buffer |
+| Steering | 12 | transmission gates that pass P1 or P2 to PS and PA, and the PSB and PAB drivers |
+
+The step latch now opens only in the gap after P1, where the previous generator opened in both gaps. STEP still changes the input-branch phases only while both phases are low. The gap and the advance delays are current-starved from VBN, as before, and the gap capacitors are kit MIM capacitors.
+
+The table gives the bench's figures (`signoff sim signoff/auctra.toml clkgen --corner X`, schematic, 0.2 pF on each output).
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| Gap, shortest, ns | 8.85 | 9.65 | 12.73 | 7.04 | at least 5 |
+| Gap, longest, ns | 8.94 | 10.31 | 13.29 | 7.23 | at most 15 |
+| Advance of the early phases, ns | 1.53 | 1.41 | 2.10 | 1.36 | at least 1 |
+| Dummy lag, ns | 0.60 | 0.76 | 0.73 | 0.52 | at least 0 |
+| Slowest output edge, 10 to 90 percent, ns | 1.20 | 1.43 | 1.48 | 1.11 | |
+| Shortest phase, ns | 91.1 | 89.7 | 86.9 | 92.7 | |
+| PS and PA overlap, ns | 0 | 0 | 0 | 0 | at most 0 |
+| Swap and freeze checks | pass | pass | pass | pass | |
+| Supply current, uA | 24.7 | 23.2 | 21.8 | 30.1 | |
+
+The previous generator gave a gap of 11.45 to 11.47 ns, an advance of 1.43 ns, a slowest edge of 1.11 ns and 24.6 uA at tt in the same bench.
+
+The filter rows that depend on the phases were rerun with the rebuilt generator (dev runs, `--samples 0`). The settle bench gave 35.4 ns, 80.5 and 72.6 V/us at tt and 51.2 ns, 44.6 and 39.3 V/us at ss_hot, as before. The testbus bench gave a bus error of 0.80 mV and a shortest phase of 82.97 ns at ss_cold, against 81.1 ns before, and the start-up bench gave 1.61 us at ss_cold. The stability, ota and bias benches at tt still meet their rows under the KLU solver.
+
+At the other corners (dev runs, `--samples 0`) the ripple bench gave 43.90 dB at ss_hot, 42.68 dB at ss_cold and 45.56 dB at ff_hot, the corner bench -3.084, -3.019 and -3.137 dB, and the response bench -12.324, -12.334 and -12.393 dB. The passband bench gave -0.132 dB at ff_hot, its worst corner before (-0.122 dB). Offset at ff_hot is -11.37 mV.
+
+### The first rebuild opened P1B before P1
+
+A first rebuild with 73 transistors drove P1B from the advance-delay node and P1 from P1B, so P1B rose 0.5 to 0.8 ns before P1 fell. The ripple bench at tt then gave 37.8 dB with the dummies (37.85 dB at reltol 1e-5) and 44.2 dB with them removed, against 44.96 dB for the previous generator, and THD fell from -61.8 dB to -59.5 dB (dev runs). The damping branch's transmission gate sits on V2, so the likely path is its PMOS half opening before the ADC samples V2 at the fall of P2, which puts charge that follows VDD into the sample. Each phase is now driven, as in the previous generator, from two small inverters in series, so that P1 and P1B switch within one small inverter delay of each other. With that change, and the advance delay resized to suit, the ripple bench gave 43.4 dB with the dummies and 60.3 dB without them. Another rebuild with 67 transistors drove each early phase straight from its request gate, but its early phases rose in 2.6 to 2.9 ns and its advance grew to 2.9 ns at tt, so it was dropped.
+
+## The switch-injection term with the dummies after their switches
+
+The ripple and offset benches were run at tt once with the dummies in and once with every dummy deleted from a private copy of the network, outside CI (dev runs, schematic, `--samples 0`). They were made with the rebuilt clock generator and with the OTA and bias generator as they stand in the same commit.
+
+| Network | Ripple rejection, dB | Output offset, mV |
+|---|---|---|
+| with dummies | 43.40 | -5.68 |
+| dummies removed | 60.33 | 1.82 |
+
+Now that each dummy turns on only after its switch is off, the half-size dummies cost 17 dB of supply rejection. The likely cause is the one that the earlier measurement pointed to. The native switches do not split their channel charge evenly, so a half-size dummy takes back more charge than its switch left, and the excess follows VDD. The ripple rows still hold. The eight mismatch samples at tt gave 41.23 to 43.75 dB (dev run, `--samples 8`), against 40.88 dB for the worst sample with the previous generator. Resizing or removing the dummies in the network would recover most of the 17 dB and would also let the clock generator drop its two dummy-phase drivers.
+
+## Run time of the whole-filter benches
+
+A whole-filter run spends its time in device evaluation at the clock edges. The offset bench at tt (9.5 us, dev run with `rusage all` after the transient) took 15,950 accepted and 5,221 rejected timepoints and 95,042 Newton iterations, and 40 s of its 58 s went into loading the devices, 11 s into factoring and 3 s into solving. That is about 333 timepoints a clock period, of which about 90 sit at the 2 ns step cap between the edges and the rest lie within 5 ns of an edge. The analog top then held 257 transistors, 98 of them in the clock generator and 30 in the five controller buffers.
+
+Three probes, made on private copies of the run deck and not usable as designs, showed where the timepoints come from.
+
+| Probe | CPU, s | Accepted | Rejected | Iterations |
+|---|---|---|---|---|
+| as committed | 58.2 | 15,950 | 5,221 | 95,042 |
+| controller replaced by sources at 0 V | 48.7 | 15,977 | 5,265 | 96,490 |
+| clock generator replaced by ideal phase sources with 1 ns edges | 14.8 | 12,131 | 1,157 | 42,871 |
+| clock generator alone, 0.2 pF on each output | 22.3 | 16,474 | 5,356 | 98,894 |
+
+The controller, its bridges and d_cosim add no timepoints in normal mode. The clock generator's self-timed edges set the timepoints and most of the rejections, and every device in the filter is evaluated at each of them.
+
+The error in the figures comes from the truncation error at the switch edges, not from the Newton tolerance. The offset bench at tt, previous clock generator, gave these figures against ngspice's truncation tolerance (`xtrtol`, 7 as committed).
+
+| Truncation tolerance | Offset, mV | CPU, s | Accepted | Iterations |
+|---|---|---|---|---|
+| 30 | -2.78 | 40.0 | 9,219 | 63,569 |
+| 14 | -6.01 | 50.5 | 12,363 | 79,538 |
+| 7 | -7.83 | 58.2 | 15,950 | 95,042 |
+| 3.5 | -8.36 | 87.0 | 19,865 | 107,349 |
+| 1 | -8.52 | 102.7 | 26,916 | 130,244 |
+
+reltol 1e-5 with a truncation tolerance of 70, which keeps the truncation limit of the committed setting and tightens only the Newton tolerance, gave -7.89 mV in 98,323 iterations and 61.0 s.
+
+### Attempts
+
+Each attempt below is a dev run of the offset bench at tt on the schematic. CPU times are user seconds of one ngspice thread on a machine shared with other runs, so they scatter by about 15 percent. Iterations do not scatter.
+
+| Attempt | CPU, s | Accepted | Rejected | Iterations | Offset, mV | Kept |
+|---|---|---|---|---|---|---|
+| as committed (SPARSE, trap, 2 ns cap) | 58.2 | 15,950 | 5,221 | 95,042 | -7.83 | |
+| KLU | 45.0 to 54.3 | 15,915 | 5,218 | 94,878 | -7.88 | yes, factor time 7.7 s against 11.1 s |
+| method=gear, truncation tolerance 14 | 62.2 | 17,018 | 5,818 | 98,478 | -7.44 | no |
+| method=gear, truncation tolerance 30 | 58.9 | 13,886 | 4,175 | 93,531 | -6.37 | no |
+| trap with maxord=1 | 217.6 | 72,524 | 62,453 | 420,397 | -1.24 | no, 4.9 times the iterations (rebuilt generator) |
+| abstol 1e-9 | 64.5 | 15,442 | 4,895 | 90,680 | -7.89 | no, 5 percent fewer iterations |
+| xmu 0.4 | 40.9 | 15,764 | 5,056 | 83,923 | -1.18 | no, 1.5 percent fewer iterations (rebuilt generator) |
+| bypass=1 | 56.2 | 15,898 | 5,193 | 94,795 | -7.88 | no |
+| itl4=40 | 56.8 | 15,950 | 5,221 | 95,042 | -7.83 | no change |
+| step cap 5 ns | 44.6 | 13,488 | 4,899 | 88,305 | -1.26 | no, 3 percent more iterations (rebuilt generator) |
+| step cap 1 ns | 49.2 | 19,536 | 4,428 | 94,753 | -1.24 | no, 11 percent more iterations (rebuilt generator) |
+| 5 fF on every internal node of the generator | 53.1 | 17,400 | 6,027 | 90,106 | 1.57 | no |
+| controller buffers buf_1 in place of buf_2, with KLU | 49.1 | 15,895 | 5,177 | 95,261 | -7.84 | yes, 20 transistors in place of 30 |
+
+The attempts marked "rebuilt generator" ran with buf_1, KLU and one of the first rebuilds of the clock generator (v1 and v3 in the next table), which took 85,522 and 85,155 iterations without the change. A private model file without the kit's body-resistance network changed the timepoints of the clock generator alone by under 1 percent, so that network is not the cause of the rejections.
+
+Five clock generators were tried in the whole filter (offset bench at tt). A lean generator saves device evaluations, while the order of its edges sets the figures.
+
+| Generator | Transistors | CPU, s | Iterations | Offset, mV | Ripple rejection, dB | Kept |
+|---|---|---|---|---|---|---|
+| previous | 98 | 58.2 | 95,042 | -7.83 | 44.96 | |
+| v1, steering after the phase drivers | 74 | 52.5 | 86,920 | -1.24 | | no |
+| v2, steering before the phase drivers | 86 | 52.3 | 89,900 | -1.17 | | no |
+| v3, early phases driven by the request gates | 67 | 37.1 | 85,155 | -1.16 | | no, early-phase rise of 2.6 to 2.9 ns |
+| v4, P1B ahead of P1 | 73 | 38.5 | 87,494 | -1.07 | 37.82 | no, see the clock-generator section |
+| v5, adopted | 81 | 46.2 | 86,822 | -5.68 | 43.40 | yes |
+
+The iterations of v1, v2 and the previous generator are with buf_2 and SPARSE, the others with buf_1 and KLU. A generator with its edges grouped in time (v2) did not take fewer timepoints than one with its edges in sequence (v1), so the device count is what the generator can save.
+
+### Adopted changes
+
+The configuration solves with KLU. A deck that runs .noise must set `.options sparse` itself, because ngspice refuses .noise under KLU. Each controller output reaches the analog top through sky130_fd_sc_hd__buf_1, the kit's smallest buffer, in place of buf_2. The clock generator has 81 transistors in place of 98. The filter now holds 230 transistors in place of 257. The step cap, the integration method and the truncation tolerance are unchanged.
+
+The table gives each whole-filter bench at tt before and after the three changes (dev runs with `rusage all`, schematic, `--samples 0`, two runs at a time on the same shared machine).
+
+| Bench | CPU before, s | CPU after, s | Iterations before | Iterations after | Figure before | Figure after |
+|---|---|---|---|---|---|---|
+| offset | 61.8 | 46.2 | 95,042 | 86,822 | -7.83 mV | -5.68 mV |
+| corner | 61.8 | 44.0 | 96,304 | 87,772 | -3.035 dB | -3.092 dB |
+| response | 67.6 | 41.8 | 97,107 | 86,949 | -12.311 dB | -12.360 dB |
+| supply | 63.5 | 43.1 | 90,047 | 82,321 | 184.70 uA | 184.83 uA |
+| testbus | 56.7 | 35.7 | 83,022 | 75,589 | 0.949 mV, 83.2 ns | 0.982 mV, 87.1 ns |
+| startup | 193.0 | 124.9 | 303,883 | 286,076 | 0 us | 0 us |
+| thd | 312.8 | 192.9 | 464,976 | 420,386 | -61.75 dB | -63.24 dB |
+| passband | 376.8 | 247.2 | 563,147 | 510,061 | -0.061 dB | -0.082 dB |
+| ripple | 329.2 | 237.7 | 555,240 | 508,173 | 44.96 dB | 43.40 dB |
+| all nine | 1523 | 1014 | 2,348,768 | 2,144,149 | | |
+
+The nine benches take a third less CPU time. Their Newton iterations fell by 9 percent, and the rest of the saving comes from fewer devices and the faster factoring.
+
+KLU and buf_1 alone (previous clock generator) moved the offset from -7.83 to -7.84 mV, the corner gain from -3.035 to -3.039 dB, THD from -61.75 to -61.61 dB, the passband gain from -0.0605 to -0.0599 dB and the ripple rejection from 44.96 to 44.91 dB, each within a tenth of its margin. They took the ripple run from 329 to 294 s and the passband run from 377 to 308 s. The rebuilt clock generator moves the figures further, because it changes the order of the switch edges. Taking the dummy phases from the early phases in the previous generator, and changing nothing else, gave -13.55 mV of offset, -3.059 dB of corner gain and -61.24 dB of THD.
+
+### Convergence
+
+Each adopted change was rerun once at reltol 1e-5 with a private copy of the configuration (dev runs, tt).
+
+| Change | Bench | reltol 1e-4 | reltol 1e-5 |
+|---|---|---|---|
+| KLU | offset | -7.879 mV | -8.622 mV |
+| KLU and buf_1 | offset | -7.842 mV | -8.605 mV |
+| all three | offset | -5.677 mV | -5.645 mV |
+| all three | corner | -3.0924 dB | -3.0919 dB |
+| all three | ripple | 43.40 dB | 43.13 dB |
+
+With the previous clock generator the offset is 0.75 mV short of its converged value at reltol 1e-4, with SPARSE (-7.833 against -8.618 mV) or KLU alike. With the rebuilt generator it converges to within 0.04 mV.
+
+A truncation tolerance of 14 saved a further 19 percent (ripple run at tt, 421,420 iterations against 508,173) and gave 43.10 dB of ripple rejection and -3.1035 dB of corner gain, but it moved the offset from -5.68 to -6.17 mV against a converged -5.65 mV, so it was not taken.
