@@ -13,16 +13,16 @@ Vtest1 test1 0 0
 Vtest0 test0 0 0
 
 .control
-save v(xdut.p2) v(adc_top) v(vdd)
+save v(xdut.p2) v(vout) v(vdd)
 tran 0.5n 55.5u 0 2n
 
 * Rename the vectors that the measurement reads; adding zero makes wrdata use the new names
 let p2 = v(xdut.p2) + 0
-let adc = v(adc_top) + 0
+let vout = v(vout) + 0
 let vdd = v(vdd) + 0
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt p2 adc vdd
+wrdata wave.txt p2 vout vdd
 .endc
 
 .end

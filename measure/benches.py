@@ -8,7 +8,7 @@ from .waves import MeasureError, read_table
 
 SETTLE_S = 5e-6
 SELECT_LEAD_S = 5e-9
-ADC_HOLD_S = 4e-9
+VOUT_LEAD_S = 2e-9
 FROZEN_S = 1e-6
 BUS_READ_S = 2e-6
 SELECT_HIGH = 0.9
@@ -47,13 +47,15 @@ def p2_falls(table, start=SETTLE_S):
     return edges
 
 
-def adc_samples(table, edges):
-    """The ADC's held samples, read inside the gap after each falling edge of P2.
+def output_samples(table, edges):
+    """VOUT just before each falling edge of P2, the value that the ADC takes.
 
-    The ADC's switch opens at the falling edge and kicks VOUT as it does, so the value
-    that counts is the one left on the ADC's capacitor, read before P1 resets it.
+    The ADC's switch kicks VOUT as it opens, and its own charge lands on the ADC's
+    capacitor, so both the edge itself and the ADC's held value carry the ADC's error.
+    The P2 edge takes about 1.6 ns from 10 to 90 percent, so 2 ns ahead of its midpoint
+    the switch is still fully on.
     """
-    return sample(table["time"], table["adc"], edges + ADC_HOLD_S)
+    return sample(table["time"], table["vout"], edges - VOUT_LEAD_S)
 
 
 def fit_window(edges, freq, periods):
@@ -65,9 +67,9 @@ def fit_window(edges, freq, periods):
 
 
 def sine_gain(table, freq, periods):
-    """Gain of the ADC's samples against VIN at freq, taken at each falling edge of P2."""
+    """Gain of VOUT against VIN at freq, sampled at each falling edge of P2."""
     edges = fit_window(p2_falls(table), freq, periods)
-    vout = adc_samples(table, edges)
+    vout = output_samples(table, edges)
     vin = sample(table["time"], table["vin"], edges)
     return {"gain_db": gain_db(edges, vout, vin, freq)}
 
@@ -89,7 +91,7 @@ def ripple(table):
     freq = 100e3
     edges = fit_window(p2_falls(table), freq, 5)
     time = table["time"]
-    _, out_amp, _ = sine_fit(edges, adc_samples(table, edges), freq)
+    _, out_amp, _ = sine_fit(edges, output_samples(table, edges), freq)
     _, vdd_amp, _ = sine_fit(edges, sample(time, table["vdd"], edges), freq)
     if out_amp[0] <= 0:
         raise MeasureError("no ripple at VOUT to compare")
@@ -100,14 +102,14 @@ def thd(table):
     """THD at 50 kHz from harmonics 2 to 5 over two periods."""
     freq = 50e3
     edges = fit_window(p2_falls(table), freq, 2)
-    vout = adc_samples(table, edges)
+    vout = output_samples(table, edges)
     return {"thd_db": thd_db(edges, vout, freq, highest=5)}
 
 
 def offset(table):
-    """Mean of the ADC's samples less AG."""
+    """Mean of the VOUT samples less AG."""
     edges = p2_falls(table)
-    difference = adc_samples(table, edges) - sample(table["time"], table["ag"], edges)
+    difference = output_samples(table, edges) - sample(table["time"], table["ag"], edges)
     return {"vos_mv": 1e3 * float(np.mean(difference))}
 
 
@@ -340,12 +342,12 @@ def stability(table):
 
 
 COLUMNS = {
-    "passband": ("p2", "adc", "vin"),
-    "corner": ("p2", "adc", "vin"),
-    "response": ("p2", "adc", "vin"),
-    "thd": ("p2", "adc"),
-    "ripple": ("p2", "adc", "vdd"),
-    "offset": ("p2", "adc", "ag"),
+    "passband": ("p2", "vout", "vin"),
+    "corner": ("p2", "vout", "vin"),
+    "response": ("p2", "vout", "vin"),
+    "thd": ("p2", "vout"),
+    "ripple": ("p2", "vout", "vdd"),
+    "offset": ("p2", "vout", "ag"),
     "settle": ("p2", "frz2", "v2"),
     "testbus": ("p1", "p2", "v1", "v2", "tbus", "sel1", "sel2"),
     "startup": ("vsupply", "p2", "idd", "vbn", "v1", "v2", "ag"),

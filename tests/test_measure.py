@@ -35,18 +35,17 @@ def clock_phases(time, gap=10e-9):
 
 
 def sampled_filter(time, p2, freq, gain, amplitude=0.15, phase=0.3):
-    """An ADC capacitor that holds the right sample only in the gap after each fall of P2.
+    """VOUT that is right only in the last 4 ns before each fall of P2, and wrong elsewhere.
 
-    It is wrong everywhere else, and kicked by 50 mV at the edge itself, as the ADC's
-    switch kicks VOUT when it opens.
+    It is kicked by 50 mV from the edge on, as the ADC's switch kicks VOUT when it opens.
     """
     edges = signals.crossings(time, p2, VDD / 2, -1)
-    adc = np.where(p2 > 0, AG - 0.1, AG - 0.2)
+    vout = np.where(p2 > 0, AG - 0.1, AG - 0.2)
     for edge in edges:
-        held = (time > edge + 2e-9) & (time < edge + 8e-9)
-        adc[held] = AG + gain * amplitude * np.sin(2 * np.pi * freq * edge + phase)
-        adc[np.abs(time - edge) <= 1e-9] = AG + 0.05
-    return adc
+        settled = (time > edge - 4e-9) & (time < edge - 0.5e-9)
+        vout[settled] = AG + gain * amplitude * np.sin(2 * np.pi * freq * edge + phase)
+        vout[(time >= edge - 0.5e-9) & (time < edge + 5e-9)] = AG + 0.05
+    return vout
 
 
 # Reader
@@ -102,8 +101,8 @@ def test_gain_benches_sample_on_falling_edge_of_p2(tmp_path, bench, freq, gain):
     time = np.arange(0, 5e-6 + 52e-6 if bench == "passband" else 10e-6, 0.5e-9)
     p1, p2 = clock_phases(time)
     vin = AG + 0.15 * np.sin(2 * np.pi * freq * time + 0.3)
-    adc = sampled_filter(time, p2, freq, gain)
-    path = write_wave(tmp_path / "wave.txt", {"time": time, "p2": p2, "adc": adc, "vin": vin})
+    vout = sampled_filter(time, p2, freq, gain)
+    path = write_wave(tmp_path / "wave.txt", {"time": time, "p2": p2, "vout": vout, "vin": vin})
     figures = benches.measure(bench, path)
     assert figures["gain_db"] == pytest.approx(20 * np.log10(gain), abs=0.02)
 
@@ -111,28 +110,28 @@ def test_gain_benches_sample_on_falling_edge_of_p2(tmp_path, bench, freq, gain):
 def test_swapped_edge_gives_a_different_answer():
     time = np.arange(0, 10e-6, 0.5e-9)
     _, p2 = clock_phases(time)
-    adc = sampled_filter(time, p2, 250e3, 0.7)
+    vout = sampled_filter(time, p2, 250e3, 0.7)
     rises = signals.crossings(time, p2, VDD / 2, +1)
-    values = signals.sample(time, adc, rises[rises > 5e-6] + benches.ADC_HOLD_S)
+    values = signals.sample(time, vout, rises[rises > 5e-6] - benches.VOUT_LEAD_S)
     assert np.ptp(values) < 1e-6
 
 
-def test_gain_reads_the_held_sample_not_the_kick(tmp_path):
+def test_gain_reads_vout_before_the_kick(tmp_path):
     time = np.arange(0, 10e-6, 0.5e-9)
     _, p2 = clock_phases(time)
-    adc = sampled_filter(time, p2, 250e3, 0.7)
+    vout = sampled_filter(time, p2, 250e3, 0.7)
     falls = signals.crossings(time, p2, VDD / 2, -1)
-    at_edge = signals.sample(time, adc, falls[falls > 5e-6])
+    at_edge = signals.sample(time, vout, falls[falls > 5e-6])
     assert np.allclose(at_edge, AG + 0.05)
     vin = AG + 0.15 * np.sin(2 * np.pi * 250e3 * time + 0.3)
-    path = write_wave(tmp_path / "wave.txt", {"time": time, "p2": p2, "adc": adc, "vin": vin})
+    path = write_wave(tmp_path / "wave.txt", {"time": time, "p2": p2, "vout": vout, "vin": vin})
     assert benches.measure("corner", path)["gain_db"] == pytest.approx(20 * np.log10(0.7), abs=0.02)
 
 
 def test_short_record_fails(tmp_path):
     time = np.arange(0, 7e-6, 0.5e-9)
     _, p2 = clock_phases(time)
-    path = write_wave(tmp_path / "wave.txt", {"time": time, "p2": p2, "adc": p2 * 0 + AG, "vin": p2 * 0 + AG})
+    path = write_wave(tmp_path / "wave.txt", {"time": time, "p2": p2, "vout": p2 * 0 + AG, "vin": p2 * 0 + AG})
     with pytest.raises(MeasureError, match="periods"):
         benches.measure("corner", path)
 
@@ -149,8 +148,8 @@ def test_ripple_rejection_sign(tmp_path):
     time = np.arange(0, 56e-6, 1e-9)
     _, p2 = clock_phases(time)
     vdd = VDD + 0.025 * np.sin(2 * np.pi * 100e3 * time)
-    adc = AG + 0.00025 * np.sin(2 * np.pi * 100e3 * time + 2.0)
-    path = write_wave(tmp_path / "wave.txt", {"time": time, "p2": p2, "adc": adc, "vdd": vdd})
+    vout = AG + 0.00025 * np.sin(2 * np.pi * 100e3 * time + 2.0)
+    path = write_wave(tmp_path / "wave.txt", {"time": time, "p2": p2, "vout": vout, "vdd": vdd})
     assert benches.measure("ripple", path)["rejection_db"] == pytest.approx(40.0, abs=0.05)
 
 
@@ -159,7 +158,7 @@ def test_offset_sign(tmp_path, shift):
     time = np.arange(0, 9e-6, 1e-9)
     _, p2 = clock_phases(time)
     ag = np.full_like(time, AG)
-    path = write_wave(tmp_path / "wave.txt", {"time": time, "p2": p2, "adc": ag + shift, "ag": ag})
+    path = write_wave(tmp_path / "wave.txt", {"time": time, "p2": p2, "vout": ag + shift, "ag": ag})
     assert benches.measure("offset", path)["vos_mv"] == pytest.approx(1e3 * shift, abs=1e-6)
 
 
