@@ -18,15 +18,15 @@ RELEASED_CASE = "loop5"
 
 # Start-up windows at each corner: supply current in uA, lowest and highest VBN in V
 # The currents come from `signoff sim signoff/auctra.toml supply --corner CORNER` and the VBN
-# levels from the start-up run at the same corner, both on the schematic of commit 08ef983 with
-# the ADC input and the receiver's bias mirror in the fixture. VBN may move 30 mV either way,
-# about twice the shift that a 20 percent change of IBIAS gives at tt. Rerun and update these
-# rows whenever the OTA, the bias generator or the fixture changes.
+# levels from `signoff sim signoff/auctra.toml bias --corner CORNER`, both on the schematic of
+# the repaired OTA and the rebuilt clock generator. VBN may move 30 mV either way, about twice
+# the shift that a 20 percent change of IBIAS gives at tt. Rerun and update these rows whenever
+# the OTA, the bias generator, the clock generator or the fixture changes.
 STARTUP_EXPECTED = {
-    "tt": (172.8, 0.677, 0.737),
-    "ss_hot": (143.1, 0.656, 0.716),
-    "ss_cold": (87.8, 0.697, 0.757),
-    "ff_hot": (218.7, 0.645, 0.705),
+    "tt": (218.4, 0.693, 0.753),
+    "ss_hot": (213.5, 0.687, 0.747),
+    "ss_cold": (188.3, 0.735, 0.795),
+    "ff_hot": (246.6, 0.658, 0.718),
 }
 STARTUP_CURRENT_BAND = 0.2
 STARTUP_AG_BAND_V = 50e-3
