@@ -94,52 +94,58 @@ layout/ota.py draws the OTA of circuit/ota.spice from layers with klayout.db, an
 
 ![OTA core layout](ota_layout.png)
 
-The device table at the top of the script holds each device's model, nets, total W and L, finger count and matching group, copied from circuit/ota.spice. When the OTA is resized, you edit the table and rerun `make layout`. Every coordinate is computed from the table and from the drawing values below it, so nothing else needs to change. A new device only needs a group that one of the rows lists, and the script stops if a device is in no row.
+The device table at the top of the script holds each device's model, nets, total W and L, finger count and group, copied from circuit/ota.spice and its finger comments. When the OTA is resized, you edit the table and rerun `make layout`. Every coordinate is computed from the table, the row list and the drawing values below them. A new device only needs a group that one of the rows lists, and the script stops if a device is in no row. M5, M6 and M7 have no finger count in the circuit, so the layout chooses one (four of 4 um, two of 7 um and two of 6 um).
 
-| Row, bottom up | Groups | Placement |
-|---|---|---|
-| 1 | M8 and M8N, M1A, M1B, M1C and their N twins | input devices common-centroid (A B AN BN C CN CN C BN AN B A), two 3 um fingers each |
-| 2 | M3A, M3B and M3C, M5, M2A, M2B, M2AN and M2BN, MKC and MKCN, MK and MKN | each group interdigitated |
-| 3, flipped | M10 and M10N, M4AN, M4BN1, M4BN2 and M4CN, M4A, M4B1, M4B2 and M4C | each mirror interdigitated |
-| 4, flipped | M9 and M9N, M7, M6 | followers interdigitated |
+Each row holds one polarity and fingers of about one height, because a short finger in a row of tall ones needs a long strap to reach the row's far side. The rows are placed from the bottom up as below.
 
-Each group is interdigitated by spreading half of each device's fingers evenly and mirroring that half, so every device with an even finger count is centred on its group. A row may hold lvt and standard devices, with 0.6 um between islands of different threshold. Neighbouring fingers share a diffusion strip wherever they have a net in common, and each row ends in a shorted dummy whose gate, source and drain are on the rail, so LVS drops it.
+| Row | Groups | Placement | Gate side faces | Strips taken to the gate side |
+|---|---|---|---|---|
+| 1 | M9 and M9N, M10 and M10N | followers interdigitated (M9 M9N M9N M9) | channel 0 | N9, N9N |
+| 2 | M8 and M8N, then M1A, M1B, M1C and their N twins | input devices common-centroid (A B AN BN C CN CN C BN AN B A), two 5 um fingers each, shunts device by device | channel 1 | DX, DY |
+| 3, flipped | MK and MKC, M2A and M2BN, M2B and M2AN, MKCN and MKN | pair cascodes four 2.5 um fingers each, device by device | channel 3 | G4, G4N, FU, FB |
+| 4 | M4A, M4B1 and M4B2, then M4AN, M4BN1 and M4BN2 | each mirror interdigitated in pairs of fingers | channel 3 | FU, FB |
+| 5 | M6, M4C, M4CN, M7 | device by device | channel 4 | G4, G4N, FU, FB |
+| 6 | M5, then M3A and M3B | mirror interdigitated in pairs of fingers | channel 5 | OUT |
+| 7 | M3C | eight 12 um fingers | channel 6 | G3, S3 |
 
-Every row has its gate contacts on one side and a substrate or well tap on the other, 0.5 um from the diffusion. Strips on the rail run in met1 straight to the tap's rail, and a dummy gate is tied to the outer strip of its row end. Each run of neighbouring gates on one net is joined by a poly bar with one contact. Every other terminal goes up to its own met2 strap and ends on a met3 track in the channel beside the row, one track per net, with nets whose spans do not overlap packed onto one track. A net that reaches more than one channel has one vertical met4 spine, placed at the median of its terminals, and the VDD and VSS spines stand past the row ends, where no strap crosses a rail. No two nets therefore cross on one layer. Ports are labelled on their spine, or on their track where the net has no spine.
+A channel lies between each two rows, so the row below and the row above share its tracks. A row's gate contacts face one channel and its tap faces the other, and each source or drain strip is contacted at one end only, the gate end for the nets listed in the table and the tap end otherwise. The pair drains D1A to D1BN, the tails X and Y, the follower nodes DX and DY and the mirror gates G4 and G4N therefore each stay in one channel, or cross one short row. Each terminal goes up a met2 strap to a met3 track, a net that reaches two channels has one met4 spine, and the VDD and VSS spines stand past the row ends. In a shared channel the nets of the lower row take the lowest tracks and those of the upper row the highest, and the nets that both rows reach are ordered so that no two straps from facing rows overlap. Ports are labelled on their spine, or on their track where the net has no spine.
 
-Each source or drain strip is contacted from met1 at its tap end only, to keep met1 off the gates, so the strip's li carries its current (up to about 350 Ohm end to end on the 5 um fingers of the pair cascodes). The extraction is capacitance only, so that resistance is not simulated.
+A mirror is interdigitated in pairs of fingers, so each pair shares its drain strip and the sources between pairs are shared with the rail. Each device with an even finger count keeps its rail, or else the net that the script lists as outer, on its outer strips, so the sensitive net has the fewer strips (three of the seven M4C strips are G4, four of the nine M3C strips are G3, one of the three M7 strips is G3). Each run of neighbouring gates on one net is joined by a 0.15 um poly bar 0.13 um from the diffusion, with one contact pad. The pad is placed where no strap into the same channel passes within 0.34 um, which on the 0.2 um mirrors puts it beside a rail or tap-end strip. Each row ends in a shorted dummy whose gate, source and drain are on the rail, so LVS drops it.
+
+After each row is drawn once, the script shifts every row sideways within the widest row to the place where the tracks, weighted by how much phase margin each net's wiring costs, are shortest. Seven pairs of nets (X and Y, DX and DY, D1A and D1AN, D1B and D1BN, G4 and G4N, G4 and FU, G4N and FB) and the inputs against DX and DY are kept off neighbouring tracks and spines. Each of those pairs moves in opposite directions, or joins a gate to a drain or source of its own device, so their coupling costs the loop more than a capacitor to ground would.
+
+Each strip's li carries its current to the one contact (up to about 350 Ohm end to end on the 12 um fingers of M3C). The extraction is capacitance only, so that resistance is not simulated.
 
 ### Sign-off of the drawn core
 
-signoff/ota.toml is a configuration of kind analog for the OTA alone, with the four corners of the filter's limits repeated and one row, the ota bench's open-loop gain of at least 60 dB at every corner. The ota bench also instantiates the bias generator, which is not drawn. Listed as a cell with no layout, it holds the row to the schematic ("bias has no layout yet; met on the schematic", so the spec check failed). The configuration therefore lists only the OTA as a cell and includes circuit/bias.spice through `spice.include`, so the bench runs the extracted OTA with the bias generator's schematic.
+signoff/ota.toml is a configuration of kind analog for the OTA alone, with the four corners of the filter's limits repeated and two rows on the extracted core, the ota bench's open-loop gain of at least 60 dB and the loop phase margin of at least 60 degrees (the filter's own row ota_loop_margin), both at every corner. The ota bench also instantiates the bias generator, which is not drawn. Listed as a cell with no layout, it holds the row to the schematic ("bias has no layout yet; met on the schematic", so the spec check failed). The configuration therefore lists only the OTA as a cell and includes circuit/bias.spice through `spice.include`, so the bench runs the extracted OTA with the bias generator's schematic.
 
-The figures below come from `signoff run signoff/ota.toml -j 1`, extracted by Magic with capacitance only, and the schematic column from `signoff sim signoff/ota.toml ota --corner CORNER --schematic`, which is circuit/ota.spice without its wire estimates.
+The figures below come from `signoff run signoff/ota.toml -j 1`, extracted by Magic with capacitance only. The schematic column comes from `signoff sim signoff/auctra.toml ota --corner CORNER --samples 0`, which is circuit/ota.spice with its wire estimates.
 
 | Check | Result | Time |
 |---|---|---|
-| DRC, KLayout (sky130A_mr) and Magic (full) | no error | 7 s |
-| LVS, Magic and Netgen | match | 1 s |
-| pex | 181.8 fF of wiring capacitance (ota.wiring_fF) | 1 s |
-| Area | 1589.4 um2, 33.89 um by 46.90 um | |
-| spec, ota bench at four corners | met, least 62.80 dB at ss_hot | 85 s |
-| Whole run | SIGNOFF PASS | 86 s |
+| DRC, KLayout (sky130A_mr) and Magic (full) | no error | 6 s |
+| LVS, Magic and Netgen | match | 6 s |
+| pex | 192.4 fF of wiring capacitance (ota.wiring_fF) | 6 s |
+| Area | 1895 um2, 27.25 um by 69.54 um | |
+| spec, ota bench at four corners | both rows met, least gain 61.01 dB at ss_hot, least margin 60.89 deg at ff_hot | 569 s |
+| Whole run | SIGNOFF PASS | 570 s |
 
 | Figure | Corner | Extracted | Schematic |
 |---|---|---|---|
-| Open-loop gain, dB | tt | 65.98 | 65.34 |
-| | ss_hot | 62.80 | 62.52 |
-| | ss_cold | 68.15 | 67.40 |
-| | ff_hot | 63.79 | 63.50 |
-| Gm, mS | ss_hot | 0.752 | 0.740 |
-| Quiescent current, uA | tt | 82.6 | 77.9 |
-| Least phase margin of the four loop cases, deg | tt | 59.8 | 67.8 |
-| | ss_hot | 64.7 | 71.3 |
-| | ss_cold | 64.4 | 71.3 |
-| | ff_hot | 54.6 | 63.1 |
-| Phase margin without the hold load, deg | tt | 37.8 | 46.4 |
-| Supply rejection at 100 kHz, least, dB | tt | 70.9 | 68.2 |
+| Open-loop gain, dB | tt | 65.46 | 65.11 |
+| | ss_hot | 61.01 | 62.65 |
+| | ss_cold | 67.51 | 66.42 |
+| | ff_hot | 62.93 | 63.86 |
+| Gm, mS | ss_hot | 1.207 | 1.196 |
+| Quiescent current, uA | tt | 100.6 | 95.7 |
+| Least phase margin of the five loop cases, deg | tt | 65.38 | 68.94 |
+| | ss_hot | 70.90 | 73.35 |
+| | ss_cold | 69.99 | 73.02 |
+| | ff_hot | 60.89 | 64.34 |
+| Supply rejection at 100 kHz, least, dB | tt | 67.5 | 68.6 |
 
-The extracted netlist with every wiring capacitor removed gives the same operating point (82.6 uA at tt) and 66.1 degrees, so the current, gain and Gm differ from the schematic through the drawn devices, which have narrower fingers and shared diffusion, and the phase margin falls through the wiring.
+The wiring of the drawn core is 12.2 fF on G4, 11.4 fF on G4N, 15.6 fF on G3, 5.5 to 7.3 fF on each pair drain, 6.5 and 7.7 fF on X and Y, and 4.3 and 5.4 fF on DX and DY. On G3 and on the mirror gates about half of it is the li of the tall cascode strips beside their own gates and sources (G3 to S3 4.8 fF, G3 to VNTRI 2.6 fF, G4 to S4 3.3 fF), which no routing removes.
 
 ## The drawn wiring cost the OTA phase margin
 
@@ -157,6 +163,72 @@ The first layout passed DRC and LVS at once, but the ota bench's least phase mar
 Five other orders and orientations of the rows, tried on the fourth and fifth layouts, gave 58.9 to 59.3 degrees, so the floorplan no longer sets the figure. In the fourth layout G4N had 76 um of wire and 20.9 fF, and interdigitation spreads each mirror's nets over its whole group. The layout meets the gain row at every corner, but the ota bench's loop cases, which the filter's own row ota_loop_margin holds to 60 degrees, miss it on the extracted core at tt (59.8) and ff_hot (54.6). The OTA's non-dominant poles need that margin back from the circuit, taking the drawn wiring as 12 to 18 fF on each mirror gate (G4N 17.9, G4 15.2, G3 11.7) and 8 to 12 fF on the other internal nodes.
 
 The step to one met1 contact per strip first left DRC errors, because a single-mcon met1 pad of 0.26 by 0.31 um was under the 0.083 um2 minimum area and enclosed its via by only 0.07 um at one end, and the met3 tracks ended 0.08 um past their via3. The strip pads are now 0.4 um tall around the via, and the tracks end 0.2 um past their last via.
+
+## The resized OTA lost phase margin in its wiring
+
+The resized OTA has cascodes of 8 and 12 um fingers (M4C, M4CN, M3C), and its first layout kept the rows of the first OTA with only the device table changed. DRC and LVS passed at once, but the ota bench's least phase margin at ff_hot fell from 64.34 degrees on the schematic to 50.35 on the extracted core (55.17 at tt), with 448.7 fF of wiring on 4450 um2. The short mirror fingers shared their rows with the tall cascodes, so each of their straps climbed the cascode's height to reach the tap side (FN had 150 um of met2 over 12 straps), and the pair drains ran 50 um of track each to cascodes at the far end of a 69 um row.
+
+The attempts below are dev runs of `signoff sim signoff/ota.toml ota --corner CORNER -j 1 --samples 0` on the extracted core, except the first and last rows, which are sign-off runs. Each gives the least of the five loop cases.
+
+| Layout | Wiring, fF | ff_hot, deg | tt, deg |
+|---|---|---|---|
+| device table updated, rows of the first layout | 448.7 | 50.35 | 55.17 |
+| seven rows by finger height, channels shared by facing rows, each net's strips contacted at the end towards its channel | 215 | 59.0 | 63.5 |
+| thin poly bars, rows shifted sideways to the least weighted track length | 208 | 59.2 | 63.8 |
+| the seven pairs kept off neighbouring tracks and spines | 209 | 59.5 | 64.0 |
+| M5 in four fingers, G3 on the inner strip of M7, the fold nodes and tails on outer strips | 205 | 60.1 | 64.6 |
+| strips 0.29 um wide, gate contacts 0.25 um and taps 0.3 um from the diffusion, 0.25 um channel margins, 0.34 um tracks | 194 | 60.7 | 65.2 |
+| as before, C and CN at the ends of the input row | 194 | 60.4 | not run |
+| 0.15 um poly bars, li 0.08 um past its last contact | 193 | 60.8 | 65.3 |
+| shunts device by device, DX and DY kept off the input tracks (drawn) | 192.4 | 60.89 | 65.38 |
+
+To find where the margin went, private copies of the extracted netlist kept or dropped the wiring capacitors of one group of nets at a time, and the ota bench ran on each at ff_hot (dev runs with `--schematic` on a private configuration that points at the copy).
+
+| Copy of the extracted netlist | Layout | Least margin at ff_hot, deg |
+|---|---|---|
+| no wiring capacitor | rows of the first layout | 63.1 |
+| only G4, G4N and G3 | rows of the first layout | 55.7 |
+| only D1A, D1B, D1AN and D1BN | rows of the first layout | 57.7 |
+| only X, Y, DX and DY | rows of the first layout | 60.4 |
+| only FU, FB, FN, S4, S4N and S3 | rows of the first layout | 61.2 |
+| every wiring capacitor | third layout above | 59.2 |
+| without G4, G4N and G3 | third layout above | 62.4 |
+| without G4N | third layout above | 60.7 |
+| without G3 | third layout above | 60.8 |
+| without G4 | third layout above | 59.7 |
+| without the coupling of X to Y and of DX to DY (4.3 fF) | third layout above | 60.0 |
+| without the coupling of G4 to FU and of G4N to FB (4.4 fF) | third layout above | 60.0 |
+| without the coupling of each cascode's drain to its source (G3 to S3, G4 to S4, G4N to S4N, 11 fF) | third layout above | 59.6 |
+| only the capacitors to the rails and bias lines | third layout above | 62.5 |
+| no wiring capacitor | eighth layout above | 65.2 |
+| without DX and DY | eighth layout above | 61.8 |
+
+The down path's poles set the margin. A femtofarad on G4N costs about 0.13 degrees, on G3 or on DX and DY about 0.1, on G4 0.04 and on the fold nodes under 0.02, while the coupling of X to Y and of DX to DY costs 0.19 degrees per femtofarad, because those nets move against each other. Narrower strips also shrink the drawn junctions below the schematic's, so the eighth layout without wiring has 65.2 degrees at ff_hot against 64.34 on the schematic, and its wiring costs 4.4 degrees of it.
+
+Other floorplans were drawn and extracted but not simulated, because their wiring on the weighted nets grew. The mirrors and the PMOS cascodes in one row gave G4 13.2 fF and G3 18.5 fF against 12.5 and 16.9 fF, and M3C in one row with M3A, M3B and M5 gave G3 16.8 fF against 15.8 fF. The down-path mirror left of the pull-up mirror gave G4 and G4N 1.8 to 2.5 fF more, and three other orders of the PMOS cascode row 0.1 to 0.4 fF more. Wider track spacing (0.3 um tracks at 0.9 and 1.2 um pitch) took at most 1.1 fF off any net.
+
+Two drawings failed DRC on the way. Straps from facing rows that landed within 0.2 um on one track put two via2 side by side (via2.1a_b, maximum via2 length), so such straps now share one via. Met3 tracks 0.3 um wide left too little metal around via2 (m3.4), so the tracks are 0.34 um wide.
+
+### The filter's margins on the extracted core
+
+A private copy of signoff/auctra.toml under build/ added the OTA's layout key (a `[[cell]]` named ota with layout build/layout/ota.gds and schematic build/layout/ota.spice), and both filter benches ran on it at every corner with `signoff sim build/dev/auctra_ext.toml BENCH --corner CORNER --samples 0 -j 1`. The schematic figures come from the same commands on signoff/auctra.toml.
+
+| Row, bench | Corner | Extracted, deg | Schematic, deg |
+|---|---|---|---|
+| phase_margin, stability | tt | 70.11 | 73.18 |
+| | ss_hot | 75.23 | 76.78 |
+| | ss_cold | 74.72 | 76.95 |
+| | ff_hot | 66.54 | 69.51 |
+| phase_margin_adc_released, stability | tt | 74.81 | 78.00 |
+| | ss_hot | 87.17 | 89.61 |
+| | ss_cold | 96.62 | 100.18 |
+| | ff_hot | 67.47 | 70.60 |
+| ota_loop_margin, ota | tt | 65.38 | 68.94 |
+| | ss_hot | 70.90 | 73.35 |
+| | ss_cold | 69.99 | 73.02 |
+| | ff_hot | 60.89 | 64.34 |
+
+Every phase-margin row holds on the extracted core, and the least margin, 60.89 degrees on the ota bench at ff_hot, leaves 0.89 degrees. The same ota runs miss the row ota_drive_ratio at tt (1.413), ss_hot (0.787) and ss_cold (0.737), as the schematic does at tt (1.479), ss_hot (0.734) and ss_cold (1.326). The gap case of the stability bench stays unstable on both (-184.5 degrees extracted, -186.5 schematic, at ff_hot).
 
 ## The fixture with the ADC input and the receiver's bias source
 
