@@ -24,16 +24,11 @@ build/ctrl.vvp: rtl/auctra_ctrl.sv benches/lib/auctra_ctrl_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
 
-# Draw the OTA core and its LVS schematic
-layout: build/layout/ota.gds build/layout/ota.spice
+# Draw the OTA core
+layout: build/layout/ota.gds
 
 build/layout/ota.gds: layout/ota.py
 	$(LAYOUT_PYTHON) layout/ota.py $@
-
-# Drop the wire estimates, which the drawn wiring replaces
-build/layout/ota.spice: circuit/ota.spice
-	@mkdir -p build/layout
-	grep -iv '^cw' $< > $@
 
 # Render the layout picture of the design notes
 picture: build/layout/ota.gds

@@ -79,16 +79,4 @@ XM3B FN G3 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps
 XM6 OUT G4 FU VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=0.7 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ long for gain
 XM5 OUT G3 FN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* Estimate wire loads on met1 at 0.1 fF/um
-CwX X VSS 2f $ 20 um
-CwY Y VSS 2f $ 20 um
-CwDX DX VSS 1f $ 10 um
-CwDY DY VSS 1f $ 10 um
-CwG4 G4 VSS 2f $ 20 um
-CwG4N G4N VSS 2f $ 20 um
-CwG3 G3 VSS 2f $ 20 um
-CwFU FU VSS 1f $ 10 um
-CwFN FN VSS 1f $ 10 um
-CwOUT OUT VSS 3f $ 30 um
-
 .ends ota
