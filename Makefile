@@ -24,11 +24,16 @@ build/ctrl.vvp: rtl/auctra_ctrl.sv benches/lib/auctra_ctrl_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
 
-# Draw the OTA core
-layout: build/layout/ota.gds
+# Draw the OTA core and extract it with its fingers merged
+layout: build/layout/ota.gds build/layout/ota_merged.spice
 
 build/layout/ota.gds: layout/ota.py
 	$(LAYOUT_PYTHON) layout/ota.py $@
+
+# Merge the extracted fingers, which cost simulation time one by one
+build/layout/ota_merged.spice: build/layout/ota.gds layout/merge.py circuit/ota.spice
+	signoff extract layout/extract.toml ota
+	$(PYTHON) layout/merge.py build/extracted/ota.spice $@
 
 # Render the layout picture of the design notes
 picture: build/layout/ota.gds

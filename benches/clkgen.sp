@@ -33,17 +33,15 @@ Vfreeze2 freeze2_source 0 PWL(0 0 12.303u 0 12.304u {vdd} 13.403u {vdd} 13.404u 
 Rfreeze2 freeze2_source FRZ2 100
 
 * Clock generator
-Xclkgen CLK FRZ1 FRZ2 STEP P1 P1B P1E P1EB P2 P2B P2E P2EB PS PSB PA PAB VBN VDD 0 clkgen
+Xclkgen CLK FRZ1 FRZ2 STEP P1 P1B P1E P2 P2B P2E PS PSB PA PAB VBN VDD 0 clkgen
 
 * Load each phase with switch gates, W = 8 um and L = 4 um, about 0.2 pF over the swing
 Xload_p1 0 P1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xload_p1b 0 P1B 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xload_p1e 0 P1E 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xload_p1eb 0 P1EB 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xload_p2 0 P2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xload_p2b 0 P2B 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xload_p2e 0 P2E 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xload_p2eb 0 P2EB 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xload_ps 0 PS 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xload_psb 0 PSB 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xload_pa 0 PA 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -58,7 +56,7 @@ Vhalf half 0 {vdd/2}
 
 .control
 set num_threads=1
-save P1 P1E P2 P2E PS PA PSB PAB P1B P1EB P2B P2EB overlap half vsupply#branch
+save P1 P1E P2 P2E PS PA PSB PAB P1B P2B overlap half vsupply#branch
 * Cap the step at 0.2 ns, since a 20 ps print step alone would also cap it at 20 ps
 tran 20p 13.8u 0 0.2n
 
@@ -100,22 +98,6 @@ let rises[0] = rise1_a
 let rises[1] = rise2_a
 let early_rise_ns = 1e9*vecmin(rises)
 
-* Measure the lag of each dummy phase behind its early phase
-* Pair the nth fall of an early phase after 0.25 us with the nth rise of its dummy phase. The
-* pairs hold because 0.25 us lies in a quiet part of the period. A negative lag means that the
-* dummy turns on first.
-let lags = vector(112)
-let index = 0
-while index lt 56
-  let count = index + 1
-  meas tran dummy1_$&count trig v(P1E) val=$&vh fall=$&count td=0.25u targ v(P1EB) val=$&vh rise=$&count td=0.25u
-  meas tran dummy2_$&count trig v(P2E) val=$&vh fall=$&count td=0.25u targ v(P2EB) val=$&vh rise=$&count td=0.25u
-  let lags[2*index] = dummy1_$&count
-  let lags[2*index+1] = dummy2_$&count
-  let index = index + 1
-end
-let dummy_lag_ns = 1e9*vecmin(lags)
-
 * Measure the phase high times
 meas tran high1_a trig v(P1) val=$&vh rise=1 td=1.15u targ v(P1) val=$&vh fall=1 td=1.15u
 meas tran high2_a trig v(P2) val=$&vh rise=1 td=1.05u targ v(P2) val=$&vh fall=1 td=1.05u
@@ -129,9 +111,9 @@ let highs[3] = high2_b
 let phase_ns = 1e9*vecmin(highs)
 
 * Measure the slowest output edge, 10 to 90 percent
-let edges = vector(24)
+let edges = vector(20)
 let index = 0
-foreach node P1 P1B P1E P1EB P2 P2B P2E P2EB PS PSB PA PAB
+foreach node P1 P1B P1E P2 P2B P2E PS PSB PA PAB
   meas tran up_$node trig v($node) val=$&vlow rise=1 td=1.0u targ v($node) val=$&vhigh rise=1 td=1.0u
   meas tran down_$node trig v($node) val=$&vhigh fall=1 td=1.0u targ v($node) val=$&vlow fall=1 td=1.0u
   let edges[index] = up_$node
@@ -172,7 +154,6 @@ echo "gap_max_ns = $&gap_max_ns"
 echo "advance_ns = $&advance_ns"
 echo "advance_max_ns = $&advance_max_ns"
 echo "early_rise_ns = $&early_rise_ns"
-echo "dummy_lag_ns = $&dummy_lag_ns"
 echo "phase_ns = $&phase_ns"
 echo "edge_ns = $&edge_ns"
 echo "overlap_ns = $&overlap_ns"

@@ -21,8 +21,8 @@ Rfrz2 frz2src frz2 50
 
 * Build integrator 2 with V1 and its summing node held at AG
 xbias ibias vbn vbp vcn vcp vntri vptri vdd 0 bias
-xclk clk 0 frz2 0 p1 p1b p1e p1eb p2 p2b p2e p2eb ps psb pa pab vbn vdd 0 clkgen
-xnet ag ag ag ag vg2 v2 p1 p1b p1e p1eb p2 p2b p2e p2eb ps psb pa pab vdd 0 scnet
+xclk clk 0 frz2 0 p1 p1b p1e p2 p2b p2e ps psb pa pab vbn vdd 0 clkgen
+xnet ag ag ag ag vg2 v2 p1 p1b p1e p2 p2b p2e ps psb pa pab vdd 0 scnet
 xota2 ag vg2 v2 vbn vbp vcn vcp vntri vptri vdd 0 ota
 xmux ag v2 0 0 tbus vdd 0 testmux
 
@@ -38,16 +38,14 @@ Vb vbsrc 0 pwl(0 1.025 4.05u 1.025 4.052u 0.325 5.25u 0.325 5.252u 0.775 7.25u 0
 Rb vbsrc vb 1k
 
 * Switch the 0.6 pF stimulus branch like a network branch
-* Size each switch as its twin in the network, summing-node and AG switches with their
-* half-size dummies, so the branch passes charge no faster or slower than C_c or C_d does.
+* Size each switch as its twin in the network, so the branch passes charge no faster or
+* slower than C_c or C_d does.
 xsan va p1 left 0 sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xsap va p1b left vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xsbn vb p2 left 0 sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xsbp vb p2b left vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xsag right p1e ag 0 sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdag right p1eb right 0 sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsvg vg2 p2e right 0 sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdvg right p2eb right 0 sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcs1 right left sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcs2 right left sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcs3 right left sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07

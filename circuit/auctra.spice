@@ -6,10 +6,10 @@
 xbias IBIAS VBN VBP VCN VCP VNTRI VPTRI VDD VSS bias
 
 * Derive the clock phases
-xclk CLK FRZ1 FRZ2 STEP P1 P1B P1E P1EB P2 P2B P2E P2EB PS PSB PA PAB VBN VDD VSS clkgen
+xclk CLK FRZ1 FRZ2 STEP P1 P1B P1E P2 P2B P2E PS PSB PA PAB VBN VDD VSS clkgen
 
 * Place the switches and capacitors
-xnet VIN AG VG1 V1 VG2 VOUT P1 P1B P1E P1EB P2 P2B P2E P2EB PS PSB PA PAB VDD VSS scnet
+xnet VIN AG VG1 V1 VG2 VOUT P1 P1B P1E P2 P2B P2E PS PSB PA PAB VDD VSS scnet
 
 * Close both integrators
 xota1 AG VG1 V1 VBN VBP VCN VCP VNTRI VPTRI VDD VSS ota

@@ -1,6 +1,6 @@
 * Non-overlapping clock generator
 
-.subckt clkgen CLK FRZ1 FRZ2 STEP P1 P1B P1E P1EB P2 P2B P2E P2EB PS PSB PA PAB VBN VDD VSS
+.subckt clkgen CLK FRZ1 FRZ2 STEP P1 P1B P1E P2 P2B P2E PS PSB PA PAB VBN VDD VSS
 
 * Gate the clock with the freeze inputs
 Xgate_clock_n clock_or_freeze_bar CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
@@ -24,12 +24,9 @@ Xrequest1_a_p request1 gated_bar request1_stack VDD sky130_fd_pr__pfet_01v8 w=1.
 Xrequest1_bar_n request1_bar request1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
 Xrequest1_bar_p request1_bar request1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for equal edges
 
-* Drive early phase 1, then its dummy phase
-* Take the dummy phase from the early phase itself, so a dummy turns on only after its switch is off.
+* Drive early phase 1
 Xp1e_n P1E request1_bar VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 ns edge into 0.2 pF at ss_cold
 Xp1e_p P1E request1_bar VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matches the nfet edge
-Xp1eb_n P1EB P1E VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 ns edge into 0.2 pF at ss_cold
-Xp1eb_p P1EB P1E VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matches the nfet edge
 
 * Delay the fall of phase 1 behind the early phase
 Xlag1_p lag1 request1_bar VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast rise, no advance needed
@@ -66,12 +63,9 @@ Xrequest2_a_p request2 gated request2_stack VDD sky130_fd_pr__pfet_01v8 w=1.26 l
 Xrequest2_bar_n request2_bar request2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
 Xrequest2_bar_p request2_bar request2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for equal edges
 
-* Drive early phase 2, then its dummy phase
-* Take the dummy phase from the early phase itself, so a dummy turns on only after its switch is off.
+* Drive early phase 2
 Xp2e_n P2E request2_bar VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 ns edge into 0.2 pF at ss_cold
 Xp2e_p P2E request2_bar VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matches the nfet edge
-Xp2eb_n P2EB P2E VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 ns edge into 0.2 pF at ss_cold
-Xp2eb_p P2EB P2E VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matches the nfet edge
 
 * Delay the fall of phase 2 behind the early phase
 Xlag2_p lag2 request2_bar VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast rise, no advance needed

@@ -1,7 +1,7 @@
 * Switch and MIM capacitor network
 * The unit-capacitor lines are typed out by gen_scnet.py. Everything else is hand-written.
 
-.subckt scnet VIN AG VG1 V1 VG2 V2 P1 P1B P1E P1EB P2 P2B P2E P2EB PS PSB PA PAB VDD VSS
+.subckt scnet VIN AG VG1 V1 VG2 V2 P1 P1B P1E P2 P2B P2E PS PSB PA PAB VDD VSS
 
 * Input branch, signal side
 XNINPUT_VIN VIN PS input_bottom VSS sky130_fd_pr__nfet_01v8_lvt W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ W/L 30, gate under 1.6 kOhm at ss_cold
@@ -14,17 +14,15 @@ XPINPUT_AG AG PAB input_bottom VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.
 * lvt NMOS at 0.9 V with its gate at 1.7 V has 56 kOhm for W/L 6.7 and is off above 1 V, so
 * a top plate pushed above AG could not pass its charge within a phase. The native device, off
 * with its gate at VSS, stays under 1 kOhm from 0.6 to 1.2 V at W = 4 um.
-* Place every dummy on the top plate, the summing-node switch's too. A dummy on the virtual
-* ground takes and returns its charge on that node each cycle and cancels nothing, while the
-* summing-node switch leaves half its channel on the top plate, where the AG switch resets it.
-* The top-plate dummy gives that half back when the switch closes again.
+* Leave the early switches without dummies. Half-size dummies that turned on after their
+* switches cost 17 dB of supply rejection, because the native switches' channel charge does not
+* split evenly at turn-off, and the summing and AG switches already cancel each other's
+* supply-dependent charge.
 * Size each summing-node switch at half its AG switch. The charge that the AG switch leaves on
 * the top plate and the charge that the summing switch takes from the summing node both follow
 * VDD with opposite signs, and at this ratio they cancel.
 XNINPUT_TOP_AG input_top P2E AG VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native, 0.6 kOhm at 0.9 V and 0.9 kOhm at 1.2 V at ss_cold
-XDINPUT_TOP_AG input_top P2EB input_top VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half-size dummy
 XNINPUT_SUM VG1 P1E input_top VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the AG switch, so their supply-dependent charge cancels
-XDINPUT_SUM input_top P1EB input_top VSS sky130_fd_pr__nfet_03v3_nvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummy
 
 * Feedback branch, signal side
 XNFEEDBACK_V2 V2 P1 feedback_bottom VSS sky130_fd_pr__nfet_01v8_lvt W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ W/L 30, gate under 1.6 kOhm at ss_cold
@@ -34,9 +32,7 @@ XPFEEDBACK_AG AG P2B feedback_bottom VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35
 
 * Feedback branch, summing side
 XNFEEDBACK_SUM VG1 P1E feedback_top VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the AG switch, so their supply-dependent charge cancels
-XDFEEDBACK_SUM feedback_top P1EB feedback_top VSS sky130_fd_pr__nfet_03v3_nvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummy
 XNFEEDBACK_TOP_AG feedback_top P2E AG VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native, 0.6 kOhm at 0.9 V and 0.9 kOhm at 1.2 V at ss_cold
-XDFEEDBACK_TOP_AG feedback_top P2EB feedback_top VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half-size dummy
 
 * Coupling branch, signal side
 XNCOUPLING_V1 V1 P1 coupling_bottom VSS sky130_fd_pr__nfet_01v8_lvt W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ W/L 30, gate under 1.6 kOhm at ss_cold
@@ -46,9 +42,7 @@ XPCOUPLING_AG AG P2B coupling_bottom VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35
 
 * Coupling branch, summing side
 XNCOUPLING_TOP_AG coupling_top P1E AG VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native, 0.6 kOhm at 0.9 V and 0.9 kOhm at 1.2 V at ss_cold
-XDCOUPLING_TOP_AG coupling_top P1EB coupling_top VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half-size dummy
 XNCOUPLING_SUM VG2 P2E coupling_top VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the AG switch, so their supply-dependent charge cancels
-XDCOUPLING_SUM coupling_top P2EB coupling_top VSS sky130_fd_pr__nfet_03v3_nvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummy
 
 * Damping branch, signal side
 XNDAMPING_V2 V2 P2 damping_bottom VSS sky130_fd_pr__nfet_01v8_lvt W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ W/L 30, gate under 1.6 kOhm at ss_cold
@@ -58,9 +52,7 @@ XPDAMPING_AG AG P1B damping_bottom VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 a
 
 * Damping branch, summing side
 XNDAMPING_SUM VG2 P2E damping_top VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the AG switch, so their supply-dependent charge cancels
-XDDAMPING_SUM damping_top P2EB damping_top VSS sky130_fd_pr__nfet_03v3_nvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummy
 XNDAMPING_TOP_AG damping_top P1E AG VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native, 0.6 kOhm at 0.9 V and 0.9 kOhm at 1.2 V at ss_cold
-XDDAMPING_TOP_AG damping_top P1EB damping_top VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half-size dummy
 
 * Hold load switch
 * The ADC releases V2 when it samples at the fall of P2, and OTA2 alone, with
@@ -235,11 +227,9 @@ CwVIN VIN VSS 10f $ 100 um met2
 CwP1 P1 VSS 15f $ 150 um met1 phase line
 CwP1B P1B VSS 15f $ 150 um met1 phase line
 CwP1E P1E VSS 15f $ 150 um met1 phase line
-CwP1EB P1EB VSS 15f $ 150 um met1 phase line
 CwP2 P2 VSS 15f $ 150 um met1 phase line
 CwP2B P2B VSS 15f $ 150 um met1 phase line
 CwP2E P2E VSS 15f $ 150 um met1 phase line
-CwP2EB P2EB VSS 15f $ 150 um met1 phase line
 CwPS PS VSS 8f $ 80 um met1 phase line
 CwPSB PSB VSS 8f $ 80 um met1 phase line
 CwPA PA VSS 8f $ 80 um met1 phase line

@@ -77,3 +77,38 @@ The plan was reviewed before design work by readers who had taken no part in it 
      - major
      - The settle bench freezes the measured P2 for 1.1 us with FRZ2 and takes the final value there, and the time still counts from the start of P2.
      - settle bench, rows settling_time and settle_tail
+   * - 14
+     - The class-AB drive clips. With OTA2's output held at AG at ss_hot, the output current stops near 231 uA, because X falls to 0.04 V as INN falls and the flipped-follower shunt enters triode. In the settle bench the current falls to 84 uA at the 80 percent point, which gives 44.6 and 39.2 V/us against 60.
+     - critical
+     - The self-biased output cascodes M5, M6 and M7 are 12 to 16 um, so that M3B and M4B stay saturated at the slew current, the input devices are 10 um in weak inversion, and the mirrors are rebuilt as in 16. At ss_hot the OTA now sources 178 uA at 0.1 V and 351 uA at 0.4 V of input, still rising. X still reaches VSS near 0.4 V as INN falls, since it sits one input Vgs under INN, so the tail nodes cannot stay in saturation over the whole 0.4 V.
+     - ota bench, rows ota_drive_up_small, ota_drive_down_small, ota_drive_up_large, ota_drive_down_large, ota_drive_up_rising, ota_drive_down_rising; settle bench, rows slew_rise and slew_fall
+   * - 15
+     - IBIAS enters two stacked diodes, so the pin sits 133 mV under VDD at ss_hot, and a real PMOS source in the receiver cannot deliver 10 uA there.
+     - major
+     - IBIAS enters one diode, and VBN is returned through a second mirror and diode. Every bench feeds IBIAS from the drain of a kit pfet_01v8 mirror on VDD. The pin sits 0.94 V or more under VDD at every corner.
+     - bias bench, row ibias_headroom
+   * - 16
+     - The replicas that set VNTRI, VPTRI and VCN do not copy the devices that they bias, both nonlinear mirrors sit deep in triode at ss_hot, and the pull-down mirror sees twice the current of the pull-up mirror, so the slew ratio is 0.69 at ff_hot and 0.64 to 1.31 under mismatch.
+     - critical
+     - VPTRI and VNTRI come from one finger each of M4A with M4C and of M3A with M3C, at one finger's share of the quiescent current. M3A is sized for twice I0 plus the floor against its replica, so both mirrors reach their edge at the same input, and M3B gives 1.5 for the extra mirror of the pull-down path. VCN comes from one cascode finger over a long lvt device in triode, because the pair drain must follow the tail, which the generator cannot copy without AG. The settle ratio now holds at every corner. The static drive ratio misses at tt and ss_cold at 0.1 V and at tt and ss_hot at 0.4 V, and the ratio under mismatch still spreads (design notes, the repaired class-AB drive).
+     - ota bench, rows ota_drive_ratio and ota_drive_ratio_mismatch; settle bench, rows slew_ratio and slew_ratio_mismatch; fault_circuit
+   * - 17
+     - The start-up bench compares each signal only with its own final value, so a stuck filter passes.
+     - major
+     - The final levels must lie in absolute windows (V1 and V2 within 50 mV of AG, VBN within 30 mV of its value at the corner, supply current within 20 percent of the supply bench's), and the supply current is averaged over time. The bias ramps through the PMOS mirror. A stuck filter and a wrong supply current are test cases that must fail.
+     - startup bench, row startup; measurement tests
+   * - 18
+     - The dummy phases P1EB and P2EB come one inverter stage before the phases of the switches that they serve, so each dummy turns on while its switch is still on.
+     - major
+     - Each dummy phase is driven from its own switch's early phase, after it. With the dummies turning on at the right time they cost supply rejection (43.4 dB at tt with them, 60.3 dB without, design notes), and they stay as the plan draws them while the ripple rows hold.
+     - clkgen bench, row clock_dummy_lag; ripple and offset benches run with the dummies in and out
+   * - 19
+     - Every bench keeps the 2 pF ADC capacitor on VOUT, so the ADC's reconnection kick on V2 is never simulated.
+     - minor
+     - The whole-filter fixture models the ADC as a kit transmission gate closed in P2 onto 2 pF reset to AG in P1. With it, OTA2 oscillated in the non-overlap gaps, where neither the ADC nor C_H loaded V2. C_H now joins V2 2 to 3 ns after P2 falls, once the ADC has let go, and stays until P2 rises, through its own local delay in the network, and C_L1 is 4.4 pF. The gain benches sample VOUT 2 ns before P2 falls, ahead of the ADC switch's kick. The settle bench keeps the fixed 2 pF.
+     - whole-filter benches; stability bench, printed figure pm_gap_deg and row phase_margin_adc_released
+   * - 20
+     - The testbus bench reads the bus about 10 ns after the switches open, and the OTA header gives 7.5 uA for I0 while the follower source sets 10 uA.
+     - minor
+     - The bus is read 2 us after its select rises, against the node's value just before the select, with the select fully high and the freeze still on. The header gives I0 as 10 uA.
+     - testbus bench, row bus_error; measurement tests
