@@ -270,8 +270,9 @@ def startup(table, corner):
     # Take the final levels
     tail = time >= time[-1] - 1e-6
     vbn = table["vbn"]
-    v1 = sample(time, table["v1"], edges)
-    v2 = sample(time, table["v2"], edges)
+    # Read both integrators just before the ADC's switch opens and kicks V2
+    v1 = sample(time, table["v1"], edges - VOUT_LEAD_S)
+    v2 = sample(time, table["v2"], edges - VOUT_LEAD_S)
     ag = float(np.mean(table["ag"][tail]))
     finals = {
         "v1_offset_mv": 1e3 * (np.mean(v1[-5:]) - ag),
