@@ -8,8 +8,11 @@ BENCHES := ota bias clkgen settle stability supply offset corner response testbu
 BENCH ?= response
 CORNER ?= tt
 JOBS ?= $(shell nproc)
+CROSSING_CONFIG := runs/crossings.toml
+CROSSINGS := ss_cold ff_hot_low_supply ss_hot_passives_low ss_cold_passives_low ff_hot_passives_high ff_hot_low_supply_passives_high
+CROSSING_BENCHES := settle clkgen testbus stability ota bias
 
-.PHONY: all setup build test layout picture typical sim check clean
+.PHONY: all setup build test layout picture typical sim crossings check clean
 
 all: build
 
@@ -48,6 +51,29 @@ typical: build
 # Run one bench at one corner
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Run each block's shortest bench at the crossing corners
+# Each bench takes its corners one after another, because two runs of one bench share a run folder.
+crossings: build layout
+	@rm -rf build/crossings
+	@mkdir -p build/crossings
+	@echo "crossings: $(words $(CROSSING_BENCHES)) benches at $(words $(CROSSINGS)) corners, two runs at a time"
+	@printf '%s\n' $(CROSSING_BENCHES) | xargs -P 2 -I{} bash -c 'for corner in $(CROSSINGS); do \
+		echo "crossings: {} at $$corner started"; \
+		start=$$(date +%s); \
+		signoff sim $(CROSSING_CONFIG) {} --corner $$corner --samples 0 > build/crossings/{}.$$corner.log 2>&1; \
+		status=$$?; \
+		echo "{} $$corner $$status" >> build/crossings/status.txt; \
+		echo "crossings: {} at $$corner finished with status $$status after $$(( $$(date +%s) - start )) s"; \
+	done'
+
+	@# Collect the row verdicts
+	@grep -h '^row ' build/crossings/*.log | tee build/crossings/rows.txt
+	@echo "crossings: $$(wc -l < build/crossings/rows.txt) rows, $$(grep -c ', missed' build/crossings/rows.txt) missed, logs in build/crossings"
+
+	@# Fail on a run that gave no figure, since signoff sim exits 1 for a missed row and a void run alike
+	@broken="$$(awk '$$3 > 1 {print $$1 "." $$2}' build/crossings/status.txt) $$(grep -L '^row ' build/crossings/*.log) $$(grep -l '^row .*, not measured' build/crossings/*.log)"; \
+	if [ -n "$${broken// /}" ]; then echo "crossings: runs without figures: $$broken"; exit 1; fi
 
 # Build, test, then sign off every configuration
 check: build test layout
