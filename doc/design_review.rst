@@ -1,7 +1,7 @@
 Auctra design review
 ====================
 
-The plan was reviewed before design work by readers who had taken no part in it and who worked concrete cases through it by hand. Each finding below was checked against the plan's own equations, and the plan was changed without easing any limit of the specification. A second reading of the plan, also by hand and without simulation, gave the two further cases at the end of the table. The last column names the bench or run that covers each case.
+The plan was reviewed before design work by readers who had taken no part in it and who worked concrete cases through it by hand. Each finding below was checked against the plan's own equations, and the plan was changed without easing any limit of the specification. A second reading of the plan, also by hand and without simulation, gave cases 12 and 13. Cases 14 to 20 come from a reading of the filter as first built, on the schematic at every corner, by a reviewer who had no part in it, and each was checked by rerunning the bench named. The last column names the bench or run that covers each case, and every figure in the fixes comes from the CI run of commit ef75f03 unless a design note is named.
 
 .. list-table::
    :header-rows: 1
@@ -100,12 +100,12 @@ The plan was reviewed before design work by readers who had taken no part in it 
    * - 18
      - The dummy phases P1EB and P2EB come one inverter stage before the phases of the switches that they serve, so each dummy turns on while its switch is still on.
      - major
-     - Each dummy phase is driven from its own switch's early phase, after it. With the dummies turning on at the right time they cost supply rejection (43.4 dB at tt with them, 60.3 dB without, design notes), and they stay as the plan draws them while the ripple rows hold.
-     - clkgen bench, row clock_dummy_lag; ripple and offset benches run with the dummies in and out
+     - Each dummy phase was driven from its own switch's early phase, after it, which the clock-generator bench showed at 0.52 to 0.76 ns of lag at every corner. Run with the dummies in and out, the ripple bench gave 43.4 and 60.3 dB at tt, and the offset -5.7 and +1.8 mV, so the half-size dummies cancel less than they inject with native switches. The dummies and their phases are removed, and one mismatch sample had shown 31.8 dB with them.
+     - ripple and offset benches run with the dummies in and out (design notes); ripple bench, rows ripple_rejection and ripple_rejection_mismatch
    * - 19
      - Every bench keeps the 2 pF ADC capacitor on VOUT, so the ADC's reconnection kick on V2 is never simulated.
      - minor
-     - The whole-filter fixture models the ADC as a kit transmission gate closed in P2 onto 2 pF reset to AG in P1. With it, OTA2 oscillated in the non-overlap gaps, where neither the ADC nor C_H loaded V2. C_H now joins V2 2 to 3 ns after P2 falls, once the ADC has let go, and stays until P2 rises, through its own local delay in the network, and C_L1 is 4.4 pF. The gain benches sample VOUT 2 ns before P2 falls, ahead of the ADC switch's kick. The settle bench keeps the fixed 2 pF.
+     - The whole-filter fixture models the ADC as a kit transmission gate closed in P2 onto 2 pF reset to AG in P1. With it, OTA2 oscillated in the non-overlap gaps, where neither the ADC nor C_H loaded V2. C_H now joins V2 2 to 3 ns after P2 falls, once the ADC has let go, and stays until P2 rises, through its own local delay in the network, and C_L1 is 4.4 pF. The gain benches sample VOUT 2 ns before the midpoint of P2's fall, while the ADC's switch is still on and before it kicks VOUT. The settle bench keeps the fixed 2 pF.
      - whole-filter benches; stability bench, printed figure pm_gap_deg and row phase_margin_adc_released
    * - 20
      - The testbus bench reads the bus about 10 ns after the switches open, and the OTA header gives 7.5 uA for I0 while the follower source sets 10 uA.

@@ -17,41 +17,59 @@ Integrator 1 integrates in P1 and integrator 2 in P2, and the ADC samples VOUT a
 
 ## Results
 
-Every figure below comes from the CI run of commit 29a49c0 (`make check`, `signoff run signoff/auctra.toml`) on the schematic, with junction areas and estimated wire loads, over the corners tt, ss_hot, ss_cold and ff_hot, and eight mismatch samples at tt where a row asks for them. No layout is extracted yet, and no figure comes from the model, which is not built yet. The run ended SIGNOFF OPEN: every row that misses is on the open list, signoff/pending.
+Every figure below comes from the CI run of commit ef75f03 (`make check`, which runs `signoff run signoff/auctra.toml` and `signoff run signoff/ota.toml`) over the corners tt, ss_hot, ss_cold and ff_hot, and eight mismatch samples at tt where a row asks for them. Both OTAs are the extraction of the drawn core (Magic, capacitance only, fingers merged), so every figure that passes through the OTA is extracted. The bias generator, clock generator, switch network and test-bus mux are schematics with junction areas and estimated wire loads. No figure comes from the model, which is not built yet. The filter's run ended SIGNOFF OPEN, with every row that misses on the open list, signoff/pending, and the drawn OTA's run ended SIGNOFF PASS.
 
-| Row | Limit | Worst figure | Where | Status | Source | Run |
-|---|---|---|---|---|---|---|
-| Gain at 20 kHz | -0.25 to 0.25 dB | -0.122 dB | ff_hot | met | schematic | CI, 29a49c0 |
-| Gain at 250 kHz | -3.35 to -2.65 dB | -3.104 dB | ff_hot | met | schematic | CI, 29a49c0 |
-| Gain at 500 kHz, at tt | -14 to -11 dB | -12.311 dB | tt | met | schematic | CI, 29a49c0 |
-| Gain at 500 kHz, every corner | -14 to -11 dB | -12.434 to -12.277 dB | all | met | schematic | CI, 29a49c0 |
-| Settling time, 0.6 V step into 1 mV | at most 80 ns | 51.2 ns | ss_hot | met | schematic | CI, 29a49c0 |
-| Tail against a 1 us frozen phase | at most 1 mV | 0.036 mV | ss_hot | met | schematic | CI, 29a49c0 |
-| Rising slew rate | at least 60 V/us | 44.6 V/us | ss_hot | missed | schematic | CI, 29a49c0 |
-| Falling slew rate | at least 60 V/us | 39.2 V/us | ss_hot | missed | schematic | CI, 29a49c0 |
-| Rising over falling slew rate | 0.8 to 1.25 | 0.687 | ff_hot | missed | schematic | CI, 29a49c0 |
-| Same, under mismatch | 0.8 to 1.25 | 0.636 to 1.313 | tt | missed | schematic | CI, 29a49c0 |
-| Supply ripple rejection | at least 40 dB | 44.96 dB | tt | met | schematic | CI, 29a49c0 |
-| Same, under mismatch | at least 40 dB | 40.88 dB | tt sample 1 | met | schematic | CI, 29a49c0 |
-| Test-bus error | at most 2 mV | 1.17 mV | ff_hot | met | schematic | CI, 29a49c0 |
-| Shortest clock phase through the bus modes | at least 80 ns | 81.1 ns | ss_cold | met | schematic | CI, 29a49c0 |
-| Supply current | at most 300 uA | 184.7 uA | tt | met | schematic | CI, 29a49c0 |
-| Phase margin, each OTA in each phase | at least 60 deg | 67.4 deg | ff_hot | met | schematic | CI, 29a49c0 |
-| Phase margin, OTA2 after the ADC lets go | at least 60 deg | 83.8 deg | ff_hot | met | schematic | CI, 29a49c0 |
-| Start-up time | at most 20 us | 1.61 us | ss_cold | met | schematic | CI, 29a49c0 |
-| THD at 0.6 Vpp and 50 kHz (stretch) | at most -55 dB | -61.0 dB | ff_hot | met | schematic | CI, 29a49c0 |
-| Output offset (reported) | none | -10.7 to -0.9 mV | all | measured | schematic | CI, 29a49c0 |
-| Output offset spread (reported) | none | 11.4 mV sigma | tt | measured | schematic | CI, 29a49c0 |
-| OTA gain | at least 60 dB | 62.5 dB | ss_hot | met | schematic | CI, 29a49c0 |
-| OTA Gm | at least 0.7 mS | 0.740 mS | ss_hot | met | schematic | CI, 29a49c0 |
-| OTA supply rejection at 100 kHz | at least 60 dB | 68.2 dB | tt | met | schematic | CI, 29a49c0 |
-| OTA slew current, up and down | at least 200 uA | 222.9 and 243.3 uA | ss_hot | met | schematic | CI, 29a49c0 |
-| OTA phase margin, switches as resistors | at least 60 deg | 62.5 deg | ff_hot | met | schematic | CI, 29a49c0 |
-| Clock non-overlap gap | 5 to 15 ns | 10.39 to 14.67 ns | ff_hot, ss_cold | met | schematic | CI, 29a49c0 |
-| Early-phase advance | at least 1 ns | 1.24 ns | ff_hot | met | schematic | CI, 29a49c0 |
-| PS and PA overlap | at most 0 ns | 0 ns | all | met | schematic | CI, 29a49c0 |
+| Row | Limit | Worst figure | Where | Status | Run |
+|---|---|---|---|---|---|
+| Gain at 20 kHz | -0.25 to 0.25 dB | -0.155 dB | ff_hot | met | CI, ef75f03 |
+| Gain at 250 kHz | -3.35 to -2.65 dB | -3.168 dB | ff_hot | met | CI, ef75f03 |
+| Gain at 500 kHz, at tt | -14 to -11 dB | -12.384 dB | tt | met | CI, ef75f03 |
+| Gain at 500 kHz, every corner | -14 to -11 dB | -12.435 to -12.345 dB | all | met | CI, ef75f03 |
+| Settling time, 0.6 V step into 1 mV | at most 80 ns | 31.96 ns | ss_hot | met | CI, ef75f03 |
+| Tail against a 1 us frozen phase | at most 1 mV | 0.020 mV | ss_hot | met | CI, ef75f03 |
+| Rising slew rate | at least 60 V/us | 68.5 V/us | ss_hot | met | CI, ef75f03 |
+| Falling slew rate | at least 60 V/us | 82.2 V/us | ss_hot | met | CI, ef75f03 |
+| Rising over falling slew rate | 0.8 to 1.25 | 0.833 to 0.962 | all | met | CI, ef75f03 |
+| Same, under mismatch | 0.8 to 1.25 | 0.709 to 1.167 | tt | missed, open | CI, ef75f03 |
+| Supply ripple rejection | at least 40 dB | 42.95 dB | ss_cold | met | CI, ef75f03 |
+| Same, under mismatch | at least 40 dB | 52.09 dB | tt sample 5 | met | CI, ef75f03 |
+| Test-bus error | at most 2 mV | 0.071 mV | ff_hot | met | CI, ef75f03 |
+| Shortest clock phase through the bus modes | at least 80 ns | 81.5 ns | ss_cold | met | CI, ef75f03 |
+| Supply current | at most 300 uA | 227.0 uA | tt | met | CI, ef75f03 |
+| Phase margin, each OTA in each phase | at least 60 deg | 66.3 deg | ff_hot | met | CI, ef75f03 |
+| Phase margin, OTA2 after the ADC lets go | at least 60 deg | 67.4 deg | ff_hot | met | CI, ef75f03 |
+| Start-up time | at most 20 us | 2.01 us | ss_cold | met | CI, ef75f03 |
+| THD at 0.6 Vpp and 50 kHz (stretch) | at most -55 dB | -59.9 dB | ss_cold | met | CI, ef75f03 |
+| Output offset (reported) | none | 5.9 to 17.0 mV | all | measured | CI, ef75f03 |
+| Output offset spread (reported) | none | 10.6 mV sigma | tt | measured | CI, ef75f03 |
+| OTA gain | at least 60 dB | 60.07 dB | ss_hot | met | CI, ef75f03 |
+| OTA Gm | at least 0.7 mS | 1.204 mS | ss_hot | met | CI, ef75f03 |
+| OTA supply rejection at 100 kHz | at least 60 dB | 62.9 dB | ff_hot | met | CI, ef75f03 |
+| OTA current at 0.3 V of input, up and down | at least 200 uA | 320.7 and 420.9 uA | ss_hot | met | CI, ef75f03 |
+| OTA current at 0.1 V of input, up and down | at least 150 uA | 182.3 and 184.0 uA | ss_hot, ss_cold | met | CI, ef75f03 |
+| OTA current at 0.4 V of input, up and down | at least 300 uA | 336.9 and 433.2 uA | ss_hot | met | CI, ef75f03 |
+| OTA current still rising at 0.4 V, up and down | at least 0 uA over the last 50 mV | 0.73 and 4.98 uA | ss_cold, ss_hot | met | CI, ef75f03 |
+| OTA up over down current at 0.1 V and 0.4 V | 0.8 to 1.25 | 0.721 to 1.413 | all | missed, open | CI, ef75f03 |
+| Same, under mismatch | 0.8 to 1.25 | 0.731 to 1.925 | tt | missed, open | CI, ef75f03 |
+| OTA phase margin, switches as resistors | at least 60 deg | 60.9 deg | ff_hot | met | CI, ef75f03 |
+| IBIAS headroom to VDD | at least 0.4 V | 0.935 V | ss_cold | met | CI, ef75f03 |
+| Clock non-overlap gap | 5 to 15 ns | 7.04 to 13.29 ns | ff_hot, ss_cold | met | CI, ef75f03 |
+| Early-phase advance | at least 1 ns | 1.36 ns | ff_hot | met | CI, ef75f03 |
+| PS and PA overlap | at most 0 ns | 0 ns | all | met | CI, ef75f03 |
 
-The settle bench lowers the feedback factor from 0.68 to 0.53 with its 0.6 pF stimulus branch, so its settling and slew figures are conservative. The model, the controller's own testbench and reset test, and its flow are not built yet, so their rows are not measured.
+The settle bench lowers the feedback factor from 0.68 to 0.53 with its 0.6 pF stimulus branch, so its settling and slew figures are conservative. The OTA rows hold one OTA with its output at AG and a DC input, so their currents are static, while the settle bench's slew ratio holds at every corner. The model, the controller's own testbench and reset test, and its flow are not built yet, so their rows are not measured.
+
+### Drawn OTA core
+
+| Check | Result | Run |
+|---|---|---|
+| DRC, KLayout and Magic | no errors | CI, ef75f03 |
+| LVS against circuit/ota.spice | match | CI, ef75f03 |
+| Area | 1895 um2 (27.25 by 69.54 um) | CI, ef75f03 |
+| Open-loop gain, extracted | at least 60.07 dB (ss_hot) | CI, ef75f03 |
+| Planted layout fault (an input gate on the wrong net) | caught by LVS | CI, ef75f03 |
+
+![Drawn OTA core](doc/ota_layout.png)
 
 ## Blocks
 
@@ -59,13 +77,14 @@ The settle bench lowers the feedback factor from 0.68 to 0.53 with its 0.6 pF st
 |---|---|---|
 | OTA, two copies | circuit/ota.spice | INP INN OUT VBN VBP VCN VCP VNTRI VPTRI VDD VSS |
 | Cascode bias generator | circuit/bias.spice | IBIAS VBN VBP VCN VCP VNTRI VPTRI VDD VSS |
-| Non-overlapping clock generator | circuit/clkgen.spice | CLK FRZ1 FRZ2 STEP P1 P1B P1E P1EB P2 P2B P2E P2EB PS PSB PA PAB VBN VDD VSS |
-| Switch and MIM capacitor network | circuit/scnet.spice | VIN AG VG1 V1 VG2 V2 P1 P1B P1E P1EB P2 P2B P2E P2EB PS PSB PA PAB VDD VSS |
+| Non-overlapping clock generator | circuit/clkgen.spice | CLK FRZ1 FRZ2 STEP P1 P1B P1E P2 P2B P2E PS PSB PA PAB VBN VDD VSS |
+| Switch and MIM capacitor network | circuit/scnet.spice | VIN AG VG1 V1 VG2 V2 P1 P1B P1E P2 P2B P2E PS PSB PA PAB VDD VSS |
+| OTA core layout | layout/ota.py | draws build/layout/ota.gds, with every port labelled on metal |
 | Test-bus mux | circuit/testmux.spice | V1 V2 SEL1 SEL2 TBUS VDD VSS |
 | Analog top | circuit/auctra.spice | VIN AG CLK IBIAS FRZ1 FRZ2 SEL1 SEL2 STEP VOUT TBUS VDD VSS |
 | Test-mode controller | rtl/auctra_ctrl.sv | clk rst_n test[1:0] frz1 frz2 sel1 sel2 step |
 
-The clock generator takes VBN for its current-starved delay cells. The unit capacitors of the network are typed out by circuit/gen_scnet.py, which rewrites only the marked section of circuit/scnet.spice. Every other line of the circuit files is written by hand.
+The clock generator takes VBN for its current-starved delay cells. The network makes its own hold phase for C_H from P2, so C_H (2 pF) loads V2 from about 2 ns after P2 falls, once the ADC has sampled, until P2 rises again. C_L1 is 4.4 pF. The early switches on AG and the summing nodes have no dummies. The unit capacitors of the network are typed out by circuit/gen_scnet.py, which rewrites only the marked section of circuit/scnet.spice. layout/merge.py writes the merged extraction that the benches simulate. Every other line of the circuit files is written by hand.
 
 ## Test modes
 
@@ -89,7 +108,7 @@ make setup
 make check
 ```
 
-`make check` builds the controller for d_cosim, runs the measurement tests with pytest, and then runs `signoff run` on every configuration in signoff/, which simulates every bench at every corner and its mismatch samples.
+`make check` builds the controller for d_cosim, runs the measurement tests with pytest, draws the OTA core and extracts it (`make layout`), and then runs `signoff run` on every configuration in signoff/. signoff/auctra.toml simulates every bench at every corner and its mismatch samples, with both OTAs extracted, and signoff/ota.toml checks the drawn core alone: DRC, LVS, its extraction and its own rows.
 
 While you work on one block, run one bench at one corner, or every bench at tt with a table of rows:
 
@@ -98,29 +117,34 @@ make sim BENCH=settle CORNER=tt
 make typical
 ```
 
+Outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (runs/crossings.toml), and `make picture` renders the layout picture from the GDS.
+
 ## Run times
 
-The CI run of commit 29a49c0 took 27 minutes on eight cores and 197 CPU-minutes (3.3 CPU-hours). That is over the 3 CPU-hours that CI may use, and the excess stands on the open list. Each ngspice run uses one thread, and the table gives the wall time of each bench's runs from their folders' file times.
+The CI run of commit ef75f03 (`time bash .ci/run` in a fresh clone with an empty HOME) took 20 minutes 12 seconds of wall time on eight cores and 146.2 CPU-minutes of user and system time, against the 150 that CI may use. Each ngspice run uses one thread, and the table gives the wall time of each bench's runs from their folders' file times, with eight runs at once.
 
 | Bench | Runs | Seconds in all | Longest run, s |
 |---|---|---|---|
-| clkgen | 4 | 279 | 74 |
-| corner | 4 | 291 | 75 |
-| offset | 12 | 871 | 80 |
-| ota | 4 | 31 | 9 |
-| passband | 4 | 1601 | 429 |
-| response | 4 | 278 | 71 |
-| ripple | 12 | 4778 | 435 |
-| settle | 12 | 1043 | 93 |
-| stability | 4 | 88 | 30 |
-| startup | 4 | 949 | 251 |
-| supply | 1 | 67 | 67 |
-| testbus | 4 | 240 | 62 |
-| thd | 4 | 1397 | 364 |
+| bias | 4 | 6 | 1 |
+| clkgen | 4 | 144 | 38 |
+| corner | 4 | 180 | 48 |
+| offset | 12 | 544 | 49 |
+| ota | 12 | 202 | 19 |
+| passband | 4 | 1221 | 332 |
+| response | 4 | 204 | 54 |
+| ripple | 12 | 3526 | 322 |
+| settle | 12 | 795 | 77 |
+| stability | 4 | 50 | 16 |
+| startup | 4 | 596 | 158 |
+| supply | 1 | 45 | 45 |
+| testbus | 4 | 176 | 45 |
+| thd | 4 | 882 | 233 |
+| ota (drawn core alone) | 4 | 103 | 31 |
 
-A 60 us whole-filter run is budgeted at 200 s. The 55.5 us passband and ripple runs take 400 to 435 s, about twice that budget.
+The 55.5 us passband and ripple runs take 300 to 330 s each, over the 200 s for 60 us that the plan budgets.
 
 ## Documents
 
 - doc/design_review.rst: the review table of the plan, with the bench or run that covers each case
 - doc/design_notes.md: each design failure met while building, with its cause and fix
+- doc/crossings.md: the shortest bench of each block at the crossings of the specification's ranges

@@ -468,3 +468,23 @@ Each adopted change was rerun once at reltol 1e-5 with a private copy of the con
 With the previous clock generator the offset is 0.75 mV short of its converged value at reltol 1e-4, with SPARSE (-7.833 against -8.618 mV) or KLU alike. With the rebuilt generator it converges to within 0.04 mV.
 
 A truncation tolerance of 14 saved a further 19 percent (ripple run at tt, 421,420 iterations against 508,173) and gave 43.10 dB of ripple rejection and -3.1035 dB of corner gain, but it moved the offset from -5.68 to -6.17 mV against a converged -5.65 mV, so it was not taken.
+
+## OTA2 oscillated in the gaps once the ADC let go of VOUT
+
+With the ADC modelled as a switch closed in P2, VOUT had neither the ADC's 2 pF nor C_H in the non-overlap gaps, and OTA2 with the network's switches open is not stable into the few hundred fF that remain. The stability bench's gap case gave -132 degrees at tt, and the corner bench gave -6.46 dB. C_H first moved to P2B in a private copy, which held the gap at 90 degrees but gave -1.66 dB at 250 kHz, because C_H then shares its charge with VOUT while the ADC still samples. The network now makes its own hold phase from P2: a NOR of P2 and a copy of P2 delayed by two long-channel inverters, which joins C_H to V2 1.4 to 2.0 ns after P2 falls (dev runs of the delay cells alone at ff_hot and ss_hot) and drops it as P2 rises. The C_H switch is twice as wide as before, because at ss_cold its resistance hid C_H above OTA2's crossover and left 30 degrees in the released case. The gap case gave 69.4 degrees at tt afterwards (`signoff sim signoff/auctra.toml stability --corner tt`).
+
+## The gain benches read the ADC's kick
+
+The gain, ripple, offset and THD figures sampled VOUT at the midpoint of P2's falling edge. With the ADC's switch in the fixture that instant lies inside the switch's own kick on VOUT, 45 mV at tt, and the corner gain read -1.84 dB. Reading the ADC's capacitor after the edge instead gave -2.92 dB but carried the switch's own charge, which depends on the signal and the supply: THD -49.7 dB and 36.7 dB of ripple rejection. VOUT 2 ns ahead of the edge's midpoint, while the switch is still fully on, gave -3.11 dB, -62.8 dB and 43.5 dB (dev runs at tt, one deck writing both nodes), so every gain bench now reads VOUT there. The P2 edge takes about 1.6 ns from 10 to 90 percent.
+
+## The start-up check weighed the clock edges
+
+The start-up measurement averaged the supply current over each clock period as a plain mean of the simulator's samples. The time steps crowd around the clock edges, where the current spikes, so the mean read 342.6 uA at tt against the 218.4 uA that the supply bench's time average gives for the same circuit. The average is now taken over time, and a test holds a spike sampled a hundred times against its true mean.
+
+## The test bus compared the bus with a kick
+
+The test-bus measurement took each node's held value where its frozen phase rises. The switches that close at that edge kick V2 by about 2.7 mV for some tens of ns, so the bus, which had settled to within 0.02 mV of the node, read 2.37 mV off at tt. The held value is now read 5 ns before the select joins the bus.
+
+## The extracted OTA doubled the whole-filter run time
+
+Magic extracts one device per finger, so the drawn OTA came back as 136 transistors against 35 in the schematic, and the first CI run with it took 305 CPU-minutes (wall 46 minutes, eight simulations at once). layout/merge.py merges the fingers of each device into one multi-finger device (nf), drops the 14 shorted dummies and keeps every one of the 234 extracted capacitors. The ota bench at tt gave identical figures from both netlists, and at ff_hot the quiescent current moved from 113.0 to 112.1 uA and the gain from 62.9 to 63.7 dB, because the kit's threshold correction uses the device width, which the merged device gives whole as the schematic does. The ota bench took 17 s of CPU time against 54 s at tt.
