@@ -69,7 +69,7 @@ XMKCN G4N VCN NKN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 * extra mirror's slower rise in the pull-down path.
 XM3A S3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight fingers of 0.5
 XM3C G3 VNTRI S3 VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ eight fingers of 12, weak inversion so M3A starts in saturation
-XM3B FN G3 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twelve fingers of 0.5, mirror gain 1.5
+XM3B FN G3 VSS VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ eleven fingers of 0.5, mirror gain 1.375
 
 * Self-biasing cascode output stage
 * Each cascode gate sits on its own mirror gate, and the lvt cascode has the

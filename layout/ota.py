@@ -37,7 +37,7 @@ DEVICES = [
     ("M7", "pfet_01v8_lvt", "G3", "G4N", "FB", 12, 0.35, 2, "down_cascode"),
     ("M5", "nfet_01v8_lvt", "OUT", "G3", "FN", 16, 0.5, 4, "output_cascode_n"),
     ("M3A", "nfet_01v8", "S3", "G3", "VSS", 4, 0.5, 8, "pull_down"),
-    ("M3B", "nfet_01v8", "FN", "G3", "VSS", 6, 0.5, 12, "pull_down"),
+    ("M3B", "nfet_01v8", "FN", "G3", "VSS", 5.5, 0.5, 11, "pull_down"),
     ("M3C", "nfet_01v8", "G3", "VNTRI", "S3", 96, 0.5, 8, "pull_down_cascode"),
     ("M9", "pfet_01v8_lvt", "N9", "VBP", "VDD", 4, 1, 2, "follower"),
     ("M9N", "pfet_01v8_lvt", "N9N", "VBP", "VDD", 4, 1, 2, "follower"),
