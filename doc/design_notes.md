@@ -488,3 +488,16 @@ The test-bus measurement took each node's held value where its frozen phase rise
 ## The extracted OTA doubled the whole-filter run time
 
 Magic extracts one device per finger, so the drawn OTA came back as 136 transistors against 35 in the schematic, and the first CI run with it took 305 CPU-minutes (wall 46 minutes, eight simulations at once). layout/merge.py merges the fingers of each device into one multi-finger device (nf), drops the 14 shorted dummies and keeps every one of the 234 extracted capacitors. The ota bench at tt gave identical figures from both netlists, and at ff_hot the quiescent current moved from 113.0 to 112.1 uA and the gain from 62.9 to 63.7 dB, because the kit's threshold correction uses the device width, which the merged device gives whole as the schematic does. The ota bench took 17 s of CPU time against 54 s at tt.
+
+## The slew ratio under mismatch
+
+On the extracted OTA the settle bench's slew ratio under mismatch (8 samples at tt) still leaves the band. The falling slew spreads about seven times as far as the rising slew, because the pull-down path runs through the small nonlinear mirror M3A, whose edge of saturation is set by its one-finger replica. The attempts on the repaired OTA (`signoff sim CONFIG settle --corner tt`, private configurations for the first two):
+
+| Attempt | Ratio at the corners | Ratio over 8 samples at tt | Falling slew sigma, V/us |
+|---|---|---|---|
+| M3B twelve fingers (gain 1.5), schematic OTA | 0.93 to 1.12 | 0.85 to 1.23, all inside | 16.9 |
+| same, extracted OTA (CI run of ef75f03) | 0.83 to 0.96 | 0.71 to 1.17, 3 outside | not printed |
+| both replicas four fingers wide at four times their current, schematic OTA | 0.74 at tt | 0.63 to 0.97, 5 outside | 20.0 |
+| M3B eleven fingers (gain 1.375), extracted OTA | 0.87 to 1.02 | 0.80 to 1.33, 2 outside | 20.1 |
+
+The wider replicas moved the nominal ratio and did not narrow the spread, so the replica's own mismatch is not what spreads the falling slew. The last attempt is adopted, since it centres the ratio at every corner and brings ss at -40 C with the passives low back into the band (0.84). Its spread, 0.80 to 1.33, is wider than the band allows at any centre (1.25 over 0.8), so slew_ratio_mismatch stays on the open list.
