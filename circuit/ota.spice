@@ -46,8 +46,9 @@ XM4B1 FU G4 VDD VDD sky130_fd_pr__pfet_01v8 w=4.8 l=0.2 ad=1.392 as=1.392 pd=10.
 XM4B2 FU G4 VDD VDD sky130_fd_pr__pfet_01v8 w=4.8 l=0.2 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ mirror gain 2, second unit
 
 * Keep a floor current in the pull-up mirror
-* Set the floor to 6.25 uA, so the pull-up output's quiescent current equals
-* the pull-down output's 1.5 times I0 plus its floor.
+* Set the floor to 6.25 uA, which matches the two outputs' quiescent currents
+* at a pull-down gain of 1.5. At M3B's 1.375 the loop takes up the difference
+* as input offset.
 XMK NK VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5 uA per um of VBN density
 XMKC G4 VCN NK VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ cascode for supply rejection
 
@@ -65,8 +66,8 @@ XMKCN G4N VCN NKN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 * Pull-down nonlinear mirror, cascode on VNTRI (Section 3.2)
 * The pull-down path carries twice the input current into this mirror, so M3A
 * is sized for twice I0 plus the floor against its one-finger replica, and it
-* reaches its edge at the same input as M4A. M3B gives 1.5 to make up for the
-* extra mirror's slower rise in the pull-down path.
+* reaches its edge at the same input as M4A. M3B gives 1.375, lowered from 1.5
+* to centre the settle bench's slew ratio on the extracted core.
 XM3A S3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight fingers of 0.5
 XM3C G3 VNTRI S3 VSS sky130_fd_pr__nfet_01v8 w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ eight fingers of 12, weak inversion so M3A starts in saturation
 XM3B FN G3 VSS VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ eleven fingers of 0.5, mirror gain 1.375

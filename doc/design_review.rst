@@ -1,7 +1,7 @@
 Auctra design review
 ====================
 
-The plan was reviewed before design work by readers who had taken no part in it and who worked concrete cases through it by hand. Each finding below was checked against the plan's own equations, and the plan was changed without easing any limit of the specification. A second reading of the plan, also by hand and without simulation, gave cases 12 and 13. Cases 14 to 20 come from a reading of the filter as first built, on the schematic at every corner, by a reviewer who had no part in it, and each was checked by rerunning the bench named. The last column names the bench or run that covers each case, and every figure in the fixes comes from the CI run of commit ef75f03 unless a design note is named.
+The plan was reviewed before design work by readers who had taken no part in it and who worked concrete cases through it by hand. Each finding below was checked against the plan's own equations, and the plan was changed without easing any limit of the specification. A second reading of the plan, also by hand and without simulation, gave cases 12 and 13. Cases 14 to 20 come from a reading of the filter as first built, on the schematic at every corner, by a reviewer who had no part in it, and each was checked by rerunning the bench named. The last column names the bench or run that covers each case, and every figure in the fixes comes from the CI run of commit 31c1340 unless a design note is named.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +80,7 @@ The plan was reviewed before design work by readers who had taken no part in it 
    * - 14
      - The class-AB drive clips. With OTA2's output held at AG at ss_hot, the output current stops near 231 uA, because X falls to 0.04 V as INN falls and the flipped-follower shunt enters triode. In the settle bench the current falls to 84 uA at the 80 percent point, which gives 44.6 and 39.2 V/us against 60.
      - critical
-     - The self-biased output cascodes M5, M6 and M7 are 12 to 16 um, so that M3B and M4B stay saturated at the slew current, the input devices are 10 um in weak inversion, and the mirrors are rebuilt as in 16. At ss_hot the OTA now sources 178 uA at 0.1 V and 351 uA at 0.4 V of input, still rising. X still reaches VSS near 0.4 V as INN falls, since it sits one input Vgs under INN, so the tail nodes cannot stay in saturation over the whole 0.4 V.
+     - The self-biased output cascodes M5, M6 and M7 are 12 to 16 um, so that M3B and M4B stay saturated at the slew current, the input devices are 10 um in weak inversion, and the mirrors are rebuilt as in 16. At ss_hot the OTA now sources 182 uA at 0.1 V and 337 uA at 0.4 V of input, still rising. X still reaches VSS near 0.4 V as INN falls, since it sits one input Vgs under INN, so the tail nodes cannot stay in saturation over the whole 0.4 V.
      - ota bench, rows ota_drive_up_small, ota_drive_down_small, ota_drive_up_large, ota_drive_down_large, ota_drive_up_rising, ota_drive_down_rising; settle bench, rows slew_rise and slew_fall
    * - 15
      - IBIAS enters two stacked diodes, so the pin sits 133 mV under VDD at ss_hot, and a real PMOS source in the receiver cannot deliver 10 uA there.
@@ -90,7 +90,7 @@ The plan was reviewed before design work by readers who had taken no part in it 
    * - 16
      - The replicas that set VNTRI, VPTRI and VCN do not copy the devices that they bias, both nonlinear mirrors sit deep in triode at ss_hot, and the pull-down mirror sees twice the current of the pull-up mirror, so the slew ratio is 0.69 at ff_hot and 0.64 to 1.31 under mismatch.
      - critical
-     - VPTRI and VNTRI come from one finger each of M4A with M4C and of M3A with M3C, at one finger's share of the quiescent current. M3A is sized for twice I0 plus the floor against its replica, so both mirrors reach their edge at the same input, and M3B gives 1.5 for the extra mirror of the pull-down path. VCN comes from one cascode finger over a long lvt device in triode, because the pair drain must follow the tail, which the generator cannot copy without AG. The settle ratio now holds at every corner. The static drive ratio misses at tt and ss_cold at 0.1 V and at tt and ss_hot at 0.4 V, and the ratio under mismatch still spreads (design notes, the repaired class-AB drive).
+     - VPTRI and VNTRI come from one finger each of M4A with M4C and of M3A with M3C, at one finger's share of the quiescent current. M3A is sized for twice I0 plus the floor against its replica, so both mirrors reach their edge at the same input, and M3B gives 1.375 for the extra mirror of the pull-down path, lowered from 1.5 to centre the settle ratio under mismatch. VCN comes from one cascode finger over a long lvt device in triode, because the pair drain must follow the tail, which the generator cannot copy without AG. The settle ratio now holds at every corner. The static drive ratio misses at tt (1.53) and ss_cold (1.28) at 0.1 V and at ss_cold at 0.4 V (0.78), and the ratios under mismatch still spread, 0.80 to 1.33 for the settle bench and 0.78 to 2.13 for the static drive (design notes, the repaired class-AB drive).
      - ota bench, rows ota_drive_ratio and ota_drive_ratio_mismatch; settle bench, rows slew_ratio and slew_ratio_mismatch; fault_circuit
    * - 17
      - The start-up bench compares each signal only with its own final value, so a stuck filter passes.

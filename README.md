@@ -17,45 +17,45 @@ Integrator 1 integrates in P1 and integrator 2 in P2, and the ADC samples VOUT a
 
 ## Results
 
-Every figure below comes from the CI run of commit ef75f03 (`make check`, which runs `signoff run signoff/auctra.toml` and `signoff run signoff/ota.toml`) over the corners tt, ss_hot, ss_cold and ff_hot, and eight mismatch samples at tt where a row asks for them. Both OTAs are the extraction of the drawn core (Magic, capacitance only, fingers merged), so every figure that passes through the OTA is extracted. The bias generator, clock generator, switch network and test-bus mux are schematics with junction areas and estimated wire loads. No figure comes from the model, which is not built yet. The filter's run ended SIGNOFF OPEN, with every row that misses on the open list, signoff/pending, and the drawn OTA's run ended SIGNOFF PASS.
+Every figure below comes from the CI run of commit 31c1340 (`make check`, which runs `signoff run signoff/auctra.toml` and `signoff run signoff/ota.toml`) over the corners tt, ss_hot, ss_cold and ff_hot, and eight mismatch samples at tt where a row asks for them. Both OTAs are the extraction of the drawn core (Magic, capacitance only, fingers merged), so every figure that passes through the OTA is extracted. The bias generator, clock generator, switch network and test-bus mux are schematics with junction areas and estimated wire loads. No figure comes from the model, which is not built yet. The filter's run ended SIGNOFF OPEN, with every row that misses on the open list, signoff/pending, and the drawn OTA's run ended SIGNOFF PASS.
 
 | Row | Limit | Worst figure | Where | Status | Run |
 |---|---|---|---|---|---|
-| Gain at 20 kHz | -0.25 to 0.25 dB | -0.155 dB | ff_hot | met | CI, ef75f03 |
-| Gain at 250 kHz | -3.35 to -2.65 dB | -3.168 dB | ff_hot | met | CI, ef75f03 |
-| Gain at 500 kHz, at tt | -14 to -11 dB | -12.384 dB | tt | met | CI, ef75f03 |
-| Gain at 500 kHz, every corner | -14 to -11 dB | -12.435 to -12.345 dB | all | met | CI, ef75f03 |
-| Settling time, 0.6 V step into 1 mV | at most 80 ns | 31.96 ns | ss_hot | met | CI, ef75f03 |
-| Tail against a 1 us frozen phase | at most 1 mV | 0.020 mV | ss_hot | met | CI, ef75f03 |
-| Rising slew rate | at least 60 V/us | 68.5 V/us | ss_hot | met | CI, ef75f03 |
-| Falling slew rate | at least 60 V/us | 82.2 V/us | ss_hot | met | CI, ef75f03 |
-| Rising over falling slew rate | 0.8 to 1.25 | 0.833 to 0.962 | all | met | CI, ef75f03 |
-| Same, under mismatch | 0.8 to 1.25 | 0.709 to 1.167 | tt | missed, open | CI, ef75f03 |
-| Supply ripple rejection | at least 40 dB | 42.95 dB | ss_cold | met | CI, ef75f03 |
-| Same, under mismatch | at least 40 dB | 52.09 dB | tt sample 5 | met | CI, ef75f03 |
-| Test-bus error | at most 2 mV | 0.071 mV | ff_hot | met | CI, ef75f03 |
-| Shortest clock phase through the bus modes | at least 80 ns | 81.5 ns | ss_cold | met | CI, ef75f03 |
-| Supply current | at most 300 uA | 227.0 uA | tt | met | CI, ef75f03 |
-| Phase margin, each OTA in each phase | at least 60 deg | 66.3 deg | ff_hot | met | CI, ef75f03 |
-| Phase margin, OTA2 after the ADC lets go | at least 60 deg | 67.4 deg | ff_hot | met | CI, ef75f03 |
-| Start-up time | at most 20 us | 2.01 us | ss_cold | met | CI, ef75f03 |
-| THD at 0.6 Vpp and 50 kHz (stretch) | at most -55 dB | -59.9 dB | ss_cold | met | CI, ef75f03 |
-| Output offset (reported) | none | 5.9 to 17.0 mV | all | measured | CI, ef75f03 |
-| Output offset spread (reported) | none | 10.6 mV sigma | tt | measured | CI, ef75f03 |
-| OTA gain | at least 60 dB | 60.07 dB | ss_hot | met | CI, ef75f03 |
-| OTA Gm | at least 0.7 mS | 1.204 mS | ss_hot | met | CI, ef75f03 |
-| OTA supply rejection at 100 kHz | at least 60 dB | 62.9 dB | ff_hot | met | CI, ef75f03 |
-| OTA current at 0.3 V of input, up and down | at least 200 uA | 320.7 and 420.9 uA | ss_hot | met | CI, ef75f03 |
-| OTA current at 0.1 V of input, up and down | at least 150 uA | 182.3 and 184.0 uA | ss_hot, ss_cold | met | CI, ef75f03 |
-| OTA current at 0.4 V of input, up and down | at least 300 uA | 336.9 and 433.2 uA | ss_hot | met | CI, ef75f03 |
-| OTA current still rising at 0.4 V, up and down | at least 0 uA over the last 50 mV | 0.73 and 4.98 uA | ss_cold, ss_hot | met | CI, ef75f03 |
-| OTA up over down current at 0.1 V and 0.4 V | 0.8 to 1.25 | 0.721 to 1.413 | all | missed, open | CI, ef75f03 |
-| Same, under mismatch | 0.8 to 1.25 | 0.731 to 1.925 | tt | missed, open | CI, ef75f03 |
-| OTA phase margin, switches as resistors | at least 60 deg | 60.9 deg | ff_hot | met | CI, ef75f03 |
-| IBIAS headroom to VDD | at least 0.4 V | 0.935 V | ss_cold | met | CI, ef75f03 |
-| Clock non-overlap gap | 5 to 15 ns | 7.04 to 13.29 ns | ff_hot, ss_cold | met | CI, ef75f03 |
-| Early-phase advance | at least 1 ns | 1.36 ns | ff_hot | met | CI, ef75f03 |
-| PS and PA overlap | at most 0 ns | 0 ns | all | met | CI, ef75f03 |
+| Gain at 20 kHz | -0.25 to 0.25 dB | -0.154 dB | ff_hot | met | CI, 31c1340 |
+| Gain at 250 kHz | -3.35 to -2.65 dB | -3.170 dB | ff_hot | met | CI, 31c1340 |
+| Gain at 500 kHz, at tt | -14 to -11 dB | -12.385 dB | tt | met | CI, 31c1340 |
+| Gain at 500 kHz, every corner | -14 to -11 dB | -12.434 to -12.349 dB | all | met | CI, 31c1340 |
+| Settling time, 0.6 V step into 1 mV | at most 80 ns | 32.95 ns | ss_hot | met | CI, 31c1340 |
+| Tail against a 1 us frozen phase | at most 1 mV | 0.022 mV | ss_hot | met | CI, 31c1340 |
+| Rising slew rate | at least 60 V/us | 67.9 V/us | ss_hot | met | CI, 31c1340 |
+| Falling slew rate | at least 60 V/us | 78.1 V/us | ss_hot | met | CI, 31c1340 |
+| Rising over falling slew rate | 0.8 to 1.25 | 0.870 to 1.022 | all | met | CI, 31c1340 |
+| Same, under mismatch | 0.8 to 1.25 | 0.796 to 1.331, 2 outside | tt | missed, open | CI, 31c1340 |
+| Supply ripple rejection | at least 40 dB | 42.87 dB | ss_cold | met | CI, 31c1340 |
+| Same, under mismatch | at least 40 dB | 52.11 dB | tt sample 2 | met | CI, 31c1340 |
+| Test-bus error | at most 2 mV | 0.075 mV | ff_hot | met | CI, 31c1340 |
+| Shortest clock phase through the bus modes | at least 80 ns | 82.0 ns | ss_cold | met | CI, 31c1340 |
+| Supply current | at most 300 uA | 226.7 uA | tt | met | CI, 31c1340 |
+| Phase margin, each OTA in each phase | at least 60 deg | 67.4 deg | ff_hot | met | CI, 31c1340 |
+| Phase margin, OTA2 after the ADC lets go | at least 60 deg | 68.8 deg | ff_hot | met | CI, 31c1340 |
+| Start-up time | at most 20 us | 2.01 us | ss_cold | met | CI, 31c1340 |
+| THD at 0.6 Vpp and 50 kHz (stretch) | at most -55 dB | -59.5 dB | ss_cold | met | CI, 31c1340 |
+| Output offset (reported) | none | 9.0 to 19.4 mV | all | measured | CI, 31c1340 |
+| Output offset spread (reported) | none | 9.8 mV sigma | tt | measured | CI, 31c1340 |
+| OTA gain | at least 60 dB | 60.28 dB | ss_hot | met | CI, 31c1340 |
+| OTA Gm | at least 0.7 mS | 1.156 mS | ss_hot | met | CI, 31c1340 |
+| OTA supply rejection at 100 kHz | at least 60 dB | 62.2 dB | ff_hot | met | CI, 31c1340 |
+| OTA current at 0.3 V of input, up and down | at least 200 uA | 320.7 and 390.9 uA | ss_hot | met | CI, 31c1340 |
+| OTA current at 0.1 V of input, up and down | at least 150 uA | 182.3 and 169.9 uA | ss_hot, ss_cold | met | CI, 31c1340 |
+| OTA current at 0.4 V of input, up and down | at least 300 uA | 336.9 and 402.3 uA | ss_hot | met | CI, 31c1340 |
+| OTA current still rising at 0.4 V, up and down | at least 0 uA over the last 50 mV | 0.73 and 4.64 uA | ss_cold, ss_hot | met | CI, 31c1340 |
+| OTA up over down current at 0.1 V and 0.4 V | 0.8 to 1.25 | 0.778 to 1.525 | all | missed, open | CI, 31c1340 |
+| Same, under mismatch | 0.8 to 1.25 | 0.775 to 2.129, 9 of 16 outside | tt | missed, open | CI, 31c1340 |
+| OTA phase margin, switches as resistors | at least 60 deg | 62.4 deg | ff_hot | met | CI, 31c1340 |
+| IBIAS headroom to VDD | at least 0.4 V | 0.935 V | ss_cold | met | CI, 31c1340 |
+| Clock non-overlap gap | 5 to 15 ns | 7.04 to 13.29 ns | ff_hot, ss_cold | met | CI, 31c1340 |
+| Early-phase advance | at least 1 ns | 1.36 ns | ff_hot | met | CI, 31c1340 |
+| PS and PA overlap | at most 0 ns | 0 ns | all | met | CI, 31c1340 |
 
 The settle bench lowers the feedback factor from 0.68 to 0.53 with its 0.6 pF stimulus branch, so its settling and slew figures are conservative. The OTA rows hold one OTA with its output at AG and a DC input, so their currents are static, while the settle bench's slew ratio holds at every corner. The model, the controller's own testbench and reset test, and its flow are not built yet, so their rows are not measured.
 
@@ -63,11 +63,11 @@ The settle bench lowers the feedback factor from 0.68 to 0.53 with its 0.6 pF st
 
 | Check | Result | Run |
 |---|---|---|
-| DRC, KLayout and Magic | no errors | CI, ef75f03 |
-| LVS against circuit/ota.spice | match | CI, ef75f03 |
-| Area | 1895 um2 (27.25 by 69.54 um) | CI, ef75f03 |
-| Open-loop gain, extracted | at least 60.07 dB (ss_hot) | CI, ef75f03 |
-| Planted layout fault (an input gate on the wrong net) | caught by LVS | CI, ef75f03 |
+| DRC, KLayout and Magic | no errors | CI, 31c1340 |
+| LVS against circuit/ota.spice | match | CI, 31c1340 |
+| Area | 1895 um2 (27.25 by 69.54 um) | CI, 31c1340 |
+| Open-loop gain, extracted | at least 60.28 dB (ss_hot) | CI, 31c1340 |
+| Planted layout fault (an input gate on the wrong net) | caught by LVS | CI, 31c1340 |
 
 ![Drawn OTA core](doc/ota_layout.png)
 
@@ -121,27 +121,27 @@ Outside CI, `make crossings` runs each block's shortest bench at the crossings o
 
 ## Run times
 
-The CI run of commit ef75f03 (`time bash .ci/run` in a fresh clone with an empty HOME) took 20 minutes 12 seconds of wall time on eight cores and 146.2 CPU-minutes of user and system time, against the 150 that CI may use. Each ngspice run uses one thread, and the table gives the wall time of each bench's runs from their folders' file times, with eight runs at once.
+The CI run of commit 31c1340 (`time bash .ci/run` in a fresh clone with an empty HOME) took 18 minutes 52 seconds of wall time on eight cores and 134.1 CPU-minutes of user and system time, against the 150 that CI may use. Each ngspice run uses one thread, and the table gives the wall time of each bench's runs from their folders' file times, with eight runs at once.
 
 | Bench | Runs | Seconds in all | Longest run, s |
 |---|---|---|---|
-| bias | 4 | 6 | 1 |
-| clkgen | 4 | 144 | 38 |
-| corner | 4 | 180 | 48 |
-| offset | 12 | 544 | 49 |
-| ota | 12 | 202 | 19 |
-| passband | 4 | 1221 | 332 |
-| response | 4 | 204 | 54 |
-| ripple | 12 | 3526 | 322 |
-| settle | 12 | 795 | 77 |
-| stability | 4 | 50 | 16 |
-| startup | 4 | 596 | 158 |
-| supply | 1 | 45 | 45 |
-| testbus | 4 | 176 | 45 |
-| thd | 4 | 882 | 233 |
-| ota (drawn core alone) | 4 | 103 | 31 |
+| bias | 4 | 5 | 1 |
+| clkgen | 4 | 145 | 38 |
+| corner | 4 | 187 | 49 |
+| offset | 12 | 546 | 48 |
+| ota | 12 | 212 | 20 |
+| passband | 4 | 1066 | 285 |
+| response | 4 | 188 | 49 |
+| ripple | 12 | 3143 | 271 |
+| settle | 12 | 661 | 56 |
+| stability | 4 | 50 | 15 |
+| startup | 4 | 562 | 145 |
+| supply | 1 | 43 | 43 |
+| testbus | 4 | 158 | 41 |
+| thd | 4 | 877 | 237 |
+| ota (drawn core alone) | 4 | 104 | 31 |
 
-The 55.5 us passband and ripple runs take 300 to 330 s each, over the 200 s for 60 us that the plan budgets.
+The 55.5 us passband and ripple runs take up to 285 s each, over the 200 s for 60 us that the plan budgets.
 
 ## Documents
 

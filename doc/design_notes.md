@@ -498,6 +498,6 @@ On the extracted OTA the settle bench's slew ratio under mismatch (8 samples at 
 | M3B twelve fingers (gain 1.5), schematic OTA | 0.93 to 1.12 | 0.85 to 1.23, all inside | 16.9 |
 | same, extracted OTA (CI run of ef75f03) | 0.83 to 0.96 | 0.71 to 1.17, 3 outside | not printed |
 | both replicas four fingers wide at four times their current, schematic OTA | 0.74 at tt | 0.63 to 0.97, 5 outside | 20.0 |
-| M3B eleven fingers (gain 1.375), extracted OTA | 0.87 to 1.02 | 0.80 to 1.33, 2 outside | 20.1 |
+| M3B eleven fingers (gain 1.375), extracted OTA (CI run of 31c1340 for the first two columns) | 0.87 to 1.02 | 0.80 to 1.33, 2 outside | 20.1 |
 
 The wider replicas moved the nominal ratio and did not narrow the spread, so the replica's own mismatch is not what spreads the falling slew. The last attempt is adopted, since it centres the ratio at every corner and brings ss at -40 C with the passives low back into the band (0.84). Its spread, 0.80 to 1.33, is wider than the band allows at any centre (1.25 over 0.8), so slew_ratio_mismatch stays on the open list.
