@@ -21,6 +21,7 @@ module auctra_ctrl (
     localparam logic [1:0] CODE_NORMAL = 2'b00;
     localparam logic [1:0] CODE_INT1   = 2'b01;
     localparam logic [1:0] CODE_INT2   = 2'b10;
+    localparam logic [1:0] CODE_SLEW   = 2'b11;
 
     logic [1:0] reset_sync;
     logic       reset_n;
@@ -30,6 +31,8 @@ module auctra_ctrl (
     logic       hold1, hold2;
     logic       hold1_rise, hold1_fall, hold2_fall, hold2_rise;
     logic       show1_fall, show1_rise, show2_rise, show2_fall;
+    logic [4:0] slew_count;
+    logic       slew_level;
 
     // Synchronise the reset release
     // Assertion stays asynchronous, so the selects drop at once.
@@ -66,7 +69,7 @@ module auctra_ctrl (
         end else begin
             case (state)
                 NORMAL:
-                    if (code == CODE_INT1 || code == CODE_INT2) begin
+                    if (code != CODE_NORMAL) begin
                         mode  <= code;
                         state <= ENTER;
                     end
@@ -120,7 +123,22 @@ module auctra_ctrl (
 
     assign sel2 = show2_rise | show2_fall;
 
-    // Hold STEP low, as the fclk/64 slew-test divider is not built yet
-    assign step = 1'b0;
+    // Divide CLK by 64 for the slew test
+    // STEP rises on the first edge of the mode and toggles every 32 edges. Leaving the mode takes
+    // it low on the next edge and a reset at once, which is safe because the clock generator
+    // latches STEP only while both phases are low.
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            slew_count <= 5'd0;
+            slew_level <= 1'b0;
+        end else if (state == SHOW && mode == CODE_SLEW) begin
+            slew_count <= slew_count + 5'd1;
+            if (slew_count == 5'd0) slew_level <= !slew_level;
+        end else begin
+            slew_count <= 5'd0;
+            slew_level <= 1'b0;
+        end
+
+    assign step = slew_level;
 
 endmodule
