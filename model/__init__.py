@@ -1,0 +1,1 @@
+"""Auctra filter model."""
