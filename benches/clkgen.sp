@@ -58,7 +58,7 @@ Vhalf half 0 {vdd/2}
 set num_threads=1
 save P1 P1E P2 P2E PS PA PSB PAB P1B P2B overlap half vsupply#branch
 * Cap the step at 0.2 ns, since a 20 ps print step alone would also cap it at 20 ps
-tran 20p 13.8u 0 0.2n
+tran 20p 13.8u 0 1n
 
 * Set the thresholds
 let vh = half[0]

@@ -16,7 +16,7 @@ Rclk clksrc clk 50
 
 * Freeze each measured P2 for 1.1 us to give the step a settled final value.
 * FRZ2 rises 5 ns after a falling clock edge and falls 5 ns after a rising one, as the controller does.
-Vfrz2 frz2src 0 pwl(0 0 4.105u 0 4.107u {vdd} 5.205u {vdd} 5.207u 0 7.305u 0 7.307u {vdd} 8.405u {vdd} 8.407u 0)
+Vfrz2 frz2src 0 pwl(0 0 2.305u 0 2.307u {vdd} 3.405u {vdd} 3.407u 0 5.505u 0 5.507u {vdd} 6.605u {vdd} 6.607u 0)
 Rfrz2 frz2src frz2 50
 
 * Build integrator 2 with V1 and its summing node held at AG
@@ -32,9 +32,9 @@ xcbus tbus 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 
 * Step the stimulus difference VA - VB: -0.25 V to hold -0.3 V, +1.15 V for the rising step,
 * +0.25 V to hold +0.3 V, -1.15 V for the falling step. VA changes in P2 and VB in P1, while each is idle.
-Va vasrc 0 pwl(0 0.775 3.95u 0.775 3.952u 1.475 4.6u 1.475 4.602u 1.025 7.15u 1.025 7.152u 0.325)
+Va vasrc 0 pwl(0 0.775 2.15u 0.775 2.152u 1.475 2.8u 1.475 2.802u 1.025 5.35u 1.025 5.352u 0.325)
 Ra vasrc va 1k
-Vb vbsrc 0 pwl(0 1.025 4.05u 1.025 4.052u 0.325 5.25u 0.325 5.252u 0.775 7.25u 0.775 7.252u 1.475)
+Vb vbsrc 0 pwl(0 1.025 2.25u 1.025 2.252u 0.325 3.45u 0.325 3.452u 0.775 5.45u 0.775 5.452u 1.475)
 Rb vbsrc vb 1k
 
 * Switch the 0.6 pF stimulus branch like a network branch
@@ -55,7 +55,7 @@ xcs6 right left sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
 .control
 save v(p2) v(frz2) v(v2)
-tran 0.1n 8.6u 0 0.2n
+tran 0.1n 6.8u 0 0.5n
 
 * Rename the vectors that the measurement reads; adding zero makes wrdata use the new names
 let p2 = v(p2) + 0
