@@ -15,6 +15,9 @@ SELECT_HIGH = 0.9
 SETTLE_BAND_V = 1e-3
 SETTLE_LIMIT_S = 80e-9
 RELEASED_CASE = "loop5"
+PLATEAU_SAMPLES = 4
+PLATEAU_BAND_V = 1e-3
+STEP_PHASE_FRACTION = 0.1
 
 # Start-up windows at each corner: supply current in uA, lowest and highest VBN in V
 # The currents come from `signoff sim signoff/auctra.toml supply --corner CORNER` and the VBN
@@ -152,6 +155,116 @@ def settle(table):
         "slew_fall_vus": -1e-6 * fall_slew,
         "slew_ratio": rise_slew / -fall_slew,
         "tail_mv": 1e3 * worst(tails, max),
+    }
+
+
+def step_levels(table, threshold):
+    """(start, end) of the first two STEP levels of the slew test, high then low.
+
+    The low level may run to the end of the record, which must then hold all of it but
+    for one clock period, since the record stops just before STEP's next rise.
+    """
+    time, step = table["time"], table["step"]
+    rises = crossings(time, step, threshold, +1)
+    if not rises.size:
+        raise MeasureError("STEP never rises")
+    falls = crossings(time, step, threshold, -1)
+    falls = falls[falls > rises[0]]
+    if not falls.size:
+        raise MeasureError("STEP never falls after its first rise")
+    later = rises[rises > falls[0]]
+    end = later[0] if later.size else time[-1]
+
+    # Check that the record holds the whole low level
+    edges = p2_falls(table, start=0.0)
+    period = float(np.median(np.diff(edges)))
+    if end - falls[0] < falls[0] - rises[0] - period:
+        raise MeasureError(f"record holds {1e6 * (end - falls[0]):.2f} us of the low STEP level, "
+                           f"the high level lasted {1e6 * (falls[0] - rises[0]):.2f} us")
+    return [(rises[0], falls[0]), (falls[0], end)]
+
+
+def plateau(edges, samples, end, name):
+    """Mean of the last ADC samples before end, which must have settled."""
+    last = samples[edges < end][-PLATEAU_SAMPLES:]
+    if last.size < PLATEAU_SAMPLES:
+        raise MeasureError(f"{last.size} samples in the {name} plateau, need {PLATEAU_SAMPLES}")
+    spread = float(np.ptp(last))
+    if spread > PLATEAU_BAND_V:
+        raise MeasureError(f"{name} plateau has not settled: its last {PLATEAU_SAMPLES} samples "
+                           f"spread {1e3 * spread:.2f} mV, more than {1e3 * PLATEAU_BAND_V:g} mV")
+    return float(np.mean(last))
+
+
+def phase_slew(table, edges, samples, level, direction):
+    """Largest 20 to 80 percent slew of VOUT over the P2 phases of one step, signed.
+
+    Each P2 phase of the level is one window, from the P2 rise to the ADC's sample near its
+    fall, and its 20 and 80 percent marks are taken on the phase's own move. The phases of
+    the step are those whose ADC sample moves the way that the step goes (direction, +1 or
+    -1) by at least a tenth of the largest such move, which leaves out the settled plateau
+    and its overshoot.
+    """
+    time, vout = table["time"], table["vout"]
+    start, end = level
+    phases = high_intervals(time, table["p2"], half_level(table["p2"]))
+    inside = [(rise, fall) for rise, fall in phases if start < rise and fall < end]
+    if not inside:
+        raise MeasureError("no P2 phase inside the STEP level")
+    before = samples[edges < start]
+    if not before.size:
+        raise MeasureError("no ADC sample before the STEP level")
+
+    # Move each ADC sample against the one before it
+    reads = np.array([fall - VOUT_LEAD_S for _, fall in inside])
+    moves = direction * np.diff(np.concatenate(([before[-1]], sample(time, vout, reads))))
+    if moves.max() <= 0:
+        raise MeasureError("VOUT never moves the way that the step goes")
+
+    # Take the 20 to 80 percent slew of each phase that carries the step
+    slews = []
+    for (rise, _), read, move in zip(inside, reads, moves):
+        if move >= STEP_PHASE_FRACTION * moves.max():
+            slew = direction * slew_rate(time, vout, rise, read)
+            if slew > 0:
+                slews.append(slew)
+    if not slews:
+        raise MeasureError("no P2 phase slews the way that the step goes")
+    return direction * worst(slews, max)
+
+
+def slewtest(table):
+    """Output plateaus and slews of the slew test's falling and rising steps.
+
+    VIN is held at AG + 0.3 V, so VOUT falls to its low plateau through STEP's first level
+    and rises back to its high plateau through the next. Each plateau is the mean of the
+    last ADC samples before its level ends, and they must agree within 1 mV. The slews come
+    from the continuous VOUT in each step's P2 phases (phase_slew). At tt the largest rate of
+    each step falls in the first nanosecond of a P2, as the ADC's capacitor, reset to AG,
+    joins VOUT, so the slews hold the ADC switch's charge sharing as well as OTA2's drive.
+    """
+    edges = p2_falls(table, start=0.0)
+    samples = output_samples(table, edges)
+    high_level, low_level = step_levels(table, half_level(table["p2"]))
+
+    # Take each plateau at the end of its level
+    low = plateau(edges, samples, high_level[1], "low")
+    high = plateau(edges, samples, low_level[1], "high")
+    normal = samples[edges < high_level[0]]
+    if not normal.size or normal[-1] <= low:
+        raise MeasureError("VOUT does not fall in the first STEP level")
+    if high <= low:
+        raise MeasureError("VOUT does not rise in the second STEP level")
+
+    # Slew each step over its P2 phases
+    fall = phase_slew(table, edges, samples, high_level, -1)
+    rise = phase_slew(table, edges, samples, low_level, +1)
+    return {
+        "plateau_high_v": high,
+        "plateau_low_v": low,
+        "step_v": high - low,
+        "slew_rise_vus": 1e-6 * rise,
+        "slew_fall_vus": -1e-6 * fall,
     }
 
 
@@ -350,6 +463,7 @@ COLUMNS = {
     "ripple": ("p2", "vout", "vdd"),
     "offset": ("p2", "vout", "ag"),
     "settle": ("p2", "frz2", "v2"),
+    "slewtest": ("p2", "vout", "step"),
     "testbus": ("p1", "p2", "v1", "v2", "tbus", "sel1", "sel2"),
     "startup": ("vsupply", "p2", "idd", "vbn", "v1", "v2", "ag"),
     "stability": ("frequency", "gap_re", "gap_im"),
@@ -357,8 +471,8 @@ COLUMNS = {
 
 HANDLERS = {
     "passband": passband, "corner": corner, "response": response, "thd": thd,
-    "ripple": ripple, "offset": offset, "settle": settle, "testbus": testbus,
-    "stability": stability,
+    "ripple": ripple, "offset": offset, "settle": settle, "slewtest": slewtest,
+    "testbus": testbus, "stability": stability,
 }
 
 CORNER_HANDLERS = {"startup": startup}

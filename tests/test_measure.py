@@ -235,6 +235,103 @@ def test_settle_without_freeze_fails(tmp_path):
         benches.measure("settle", write_wave(tmp_path / "wave.txt", record))
 
 
+# Slew test
+STEP_START = 6 * PERIOD + 197e-9
+STEP_LEVEL = 32 * PERIOD
+STEP_OFFSET = 0.012
+
+
+def slew_record(fall_rate, rise_rate, fraction=0.3, fast=None, end=STEP_START + 2 * STEP_LEVEL - 50e-9):
+    """VOUT of the slew test as a staircase of linear ramps, one in each P2.
+
+    Each P2 moves VOUT by fraction of its distance to the level's plateau, from one period
+    after the STEP edge. fast = (phase, fall rate, rise rate) gives one phase of each step
+    its own ramp. The ADC kicks VOUT by 50 mV as each P2 falls.
+    """
+    coarse = np.arange(0, end, 1e-9)
+    p2_rises = np.arange(PERIOD / 2 + 5e-9, end, PERIOD)
+    fine = (p2_rises[:, None] + np.arange(0, 10e-9, 0.02e-9)).ravel()
+    time = np.unique(np.concatenate((coarse, fine[fine < end])))
+    _, p2 = clock_phases(time)
+    low_end = STEP_START + STEP_LEVEL
+    step = np.where((time >= STEP_START) & (time < low_end), VDD, 0.0)
+
+    # Ramp VOUT in each P2 towards its level's plateau
+    high, low = AG + 0.3 + STEP_OFFSET, AG - 0.3 + STEP_OFFSET
+    vout = np.full_like(time, high)
+    value = high
+    for rise in p2_rises:
+        falling = STEP_START + PERIOD < rise < low_end + PERIOD
+        first = STEP_START + PERIOD if falling else low_end + PERIOD
+        rate = fall_rate if falling else rise_rate
+        if fast is not None and int((rise - first) // PERIOD) == fast[0]:
+            rate = fast[1] if falling else fast[2]
+        move = fraction * ((low if falling else high) - value)
+        after = time >= rise
+        vout[after] = value + np.sign(move) * np.minimum((time[after] - rise) * rate, abs(move))
+        value += move
+
+    # Kick VOUT as the ADC lets go
+    for fall in signals.crossings(time, p2, VDD / 2, -1):
+        vout[(time >= fall - 0.5e-9) & (time < fall + 5e-9)] += 0.05
+    return {"time": time, "p2": p2, "vout": vout, "step": step}
+
+
+def measure_slew(tmp_path, record):
+    return benches.measure("slewtest", write_wave(tmp_path / "wave.txt", record))
+
+
+def test_slewtest_plateaus_and_slews(tmp_path):
+    figures = measure_slew(tmp_path, slew_record(60e6, 90e6))
+    assert figures["plateau_high_v"] == pytest.approx(AG + 0.3 + STEP_OFFSET, abs=1e-4)
+    assert figures["plateau_low_v"] == pytest.approx(AG - 0.3 + STEP_OFFSET, abs=1e-4)
+    assert figures["step_v"] == pytest.approx(0.6, abs=1e-4)
+    assert figures["slew_fall_vus"] == pytest.approx(60, rel=1e-3)
+    assert figures["slew_rise_vus"] == pytest.approx(90, rel=1e-3)
+
+
+@pytest.mark.parametrize("phase", [0, 3])
+def test_slewtest_picks_fastest_phase_in_both_orders(tmp_path, phase):
+    figures = measure_slew(tmp_path, slew_record(60e6, 90e6, fast=(phase, 130e6, 170e6)))
+    assert figures["slew_fall_vus"] == pytest.approx(130, rel=1e-3)
+    assert figures["slew_rise_vus"] == pytest.approx(170, rel=1e-3)
+
+
+def test_slewtest_unsettled_plateau_fails(tmp_path):
+    with pytest.raises(MeasureError, match="low plateau has not settled"):
+        measure_slew(tmp_path, slew_record(60e6, 90e6, fraction=0.05))
+
+
+def test_slewtest_without_second_step_fails(tmp_path):
+    record = slew_record(60e6, 90e6)
+    record["step"] = np.where(record["time"] >= STEP_START, VDD, 0.0)
+    with pytest.raises(MeasureError, match="STEP never falls"):
+        measure_slew(tmp_path, record)
+
+
+def test_slewtest_without_output_step_fails(tmp_path):
+    record = slew_record(60e6, 90e6)
+    record["vout"] = np.full_like(record["time"], AG + 0.3)
+    with pytest.raises(MeasureError, match="VOUT does not fall"):
+        measure_slew(tmp_path, record)
+
+
+def test_slewtest_short_record_fails(tmp_path):
+    with pytest.raises(MeasureError, match="record holds 3.0. us of the low STEP level"):
+        measure_slew(tmp_path, slew_record(60e6, 90e6, end=STEP_START + STEP_LEVEL + 3e-6))
+
+
+def test_slewtest_garbled_or_missing_input_fails(tmp_path):
+    with pytest.raises(MeasureError, match="not a number"):
+        benches.measure("slewtest", CASES / "garbled.txt")
+    with pytest.raises(MeasureError, match="no waveform file"):
+        benches.measure("slewtest", tmp_path / "wave.txt")
+    record = slew_record(60e6, 90e6)
+    del record["step"]
+    with pytest.raises(MeasureError, match="missing columns"):
+        measure_slew(tmp_path, record)
+
+
 # Test bus
 FREEZE2 = (1.105e-6, 4.5e-6)
 FREEZE1 = (10.005e-6, 13.5e-6)
