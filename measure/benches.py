@@ -238,7 +238,7 @@ def slewtest(table):
 
     VIN is held at AG + 0.3 V, so VOUT falls to its low plateau through STEP's first level
     and rises back to its high plateau through the next. Each plateau is the mean of the
-    last ADC samples before its level ends, and they must agree within 1 mV. The slews come
+    last four ADC samples before its level ends, which must lie within 1 mV. The slews come
     from the continuous VOUT in each step's P2 phases (phase_slew). At tt the largest rate of
     each step falls in the first nanosecond of a P2, as the ADC's capacitor, reset to AG,
     joins VOUT, so the slews hold the ADC switch's charge sharing as well as OTA2's drive.
