@@ -6,8 +6,8 @@
 .include circuit/auctra.spice
 
 * Hold the input 0.3 V above AG, as the tester does in the slew test
-* Return VIN's source to ground. Stacked on agsrc it gave the same circuit, but the run took three
-* and a half times the CPU time, with three times the Newton iterations at each time point.
+* Return VIN's source to ground. Stacked on agsrc it gave the same plateaus, but the run took
+* three and a half times the CPU time, with three times the Newton iterations at each time point.
 Vsupply vsup 0 {vdd}
 Vag agsrc 0 0.9
 Vin vinsrc 0 1.2
