@@ -17,7 +17,6 @@ SETTLE_LIMIT_S = 80e-9
 RELEASED_CASE = "loop5"
 PLATEAU_SAMPLES = 4
 PLATEAU_BAND_V = 1e-3
-STEP_PHASE_FRACTION = 0.1
 
 # Start-up windows at each corner: supply current in uA, lowest and highest VBN in V
 # The currents come from `signoff sim signoff/auctra.toml supply --corner CORNER` and the VBN
@@ -196,41 +195,20 @@ def plateau(edges, samples, end, name):
     return float(np.mean(last))
 
 
-def phase_slew(table, edges, samples, level, direction):
-    """Largest 20 to 80 percent slew of VOUT over the P2 phases of one step, signed.
+def step_slew(edges, samples, level):
+    """20 to 80 percent slew of one step of the sampled VOUT, signed.
 
-    Each P2 phase of the level is one window, from the P2 rise to the ADC's sample near its
-    fall, and its 20 and 80 percent marks are taken on the phase's own move. The phases of
-    the step are those whose ADC sample moves the way that the step goes (direction, +1 or
-    -1) by at least a tenth of the largest such move, which leaves out the settled plateau
-    and its overshoot.
+    The step runs from the plateau that the ADC samples at the STEP edge to the plateau at
+    the end of the level, and its marks are interpolated between the ADC samples. This is
+    the rate at which the filter's output carries a full-scale step. A single phase moves
+    VOUT by about a tenth of the step, so OTA2 does not slew here, and the settle bench
+    holds the OTA's own slew.
     """
-    time, vout = table["time"], table["vout"]
     start, end = level
-    phases = high_intervals(time, table["p2"], half_level(table["p2"]))
-    inside = [(rise, fall) for rise, fall in phases if start < rise and fall < end]
-    if not inside:
-        raise MeasureError("no P2 phase inside the STEP level")
-    before = samples[edges < start]
-    if not before.size:
-        raise MeasureError("no ADC sample before the STEP level")
-
-    # Move each ADC sample against the one before it
-    reads = np.array([fall - VOUT_LEAD_S for _, fall in inside])
-    moves = direction * np.diff(np.concatenate(([before[-1]], sample(time, vout, reads))))
-    if moves.max() <= 0:
-        raise MeasureError("VOUT never moves the way that the step goes")
-
-    # Take the 20 to 80 percent slew of each phase that carries the step
-    slews = []
-    for (rise, _), read, move in zip(inside, reads, moves):
-        if move >= STEP_PHASE_FRACTION * moves.max():
-            slew = direction * slew_rate(time, vout, rise, read)
-            if slew > 0:
-                slews.append(slew)
-    if not slews:
-        raise MeasureError("no P2 phase slews the way that the step goes")
-    return direction * worst(slews, max)
+    inside = (edges >= start) & (edges <= end)
+    if np.count_nonzero(inside) < 4:
+        raise MeasureError("too few ADC samples in the STEP level")
+    return slew_rate(edges, samples, start, edges[inside][-1])
 
 
 def slewtest(table):
@@ -238,10 +216,8 @@ def slewtest(table):
 
     VIN is held at AG + 0.3 V, so VOUT falls to its low plateau through STEP's first level
     and rises back to its high plateau through the next. Each plateau is the mean of the
-    last four ADC samples before its level ends, which must lie within 1 mV. The slews come
-    from the continuous VOUT in each step's P2 phases (phase_slew). At tt the largest rate of
-    each step falls in the first nanosecond of a P2, as the ADC's capacitor, reset to AG,
-    joins VOUT, so the slews hold the ADC switch's charge sharing as well as OTA2's drive.
+    last four ADC samples before its level ends, which must lie within 1 mV. Each slew is
+    the step's 20 to 80 percent rate on the ADC samples (step_slew).
     """
     edges = p2_falls(table, start=0.0)
     samples = output_samples(table, edges)
@@ -256,9 +232,11 @@ def slewtest(table):
     if high <= low:
         raise MeasureError("VOUT does not rise in the second STEP level")
 
-    # Slew each step over its P2 phases
-    fall = phase_slew(table, edges, samples, high_level, -1)
-    rise = phase_slew(table, edges, samples, low_level, +1)
+    # Slew each step on the ADC samples
+    fall = step_slew(edges, samples, high_level)
+    rise = step_slew(edges, samples, low_level)
+    if fall >= 0 or rise <= 0:
+        raise MeasureError("a step of the slew test moves the wrong way")
     return {
         "plateau_high_v": high,
         "plateau_low_v": low,

@@ -241,12 +241,12 @@ STEP_LEVEL = 32 * PERIOD
 STEP_OFFSET = 0.012
 
 
-def slew_record(fall_rate, rise_rate, fraction=0.3, fast=None, end=STEP_START + 2 * STEP_LEVEL - 50e-9):
+def slew_record(fall_move, rise_move, fraction=None, end=STEP_START + 2 * STEP_LEVEL - 50e-9):
     """VOUT of the slew test as a staircase of linear ramps, one in each P2.
 
-    Each P2 moves VOUT by fraction of its distance to the level's plateau, from one period
-    after the STEP edge. fast = (phase, fall rate, rise rate) gives one phase of each step
-    its own ramp. The ADC kicks VOUT by 50 mV as each P2 falls.
+    Each P2 moves VOUT by a fixed amount (fall_move, rise_move) towards its level's plateau
+    from one period after the STEP edge, or by fraction of its distance to the plateau. The
+    ADC kicks VOUT by 50 mV as each P2 falls.
     """
     coarse = np.arange(0, end, 1e-9)
     p2_rises = np.arange(PERIOD / 2 + 5e-9, end, PERIOD)
@@ -262,13 +262,13 @@ def slew_record(fall_rate, rise_rate, fraction=0.3, fast=None, end=STEP_START + 
     value = high
     for rise in p2_rises:
         falling = STEP_START + PERIOD < rise < low_end + PERIOD
-        first = STEP_START + PERIOD if falling else low_end + PERIOD
-        rate = fall_rate if falling else rise_rate
-        if fast is not None and int((rise - first) // PERIOD) == fast[0]:
-            rate = fast[1] if falling else fast[2]
-        move = fraction * ((low if falling else high) - value)
+        target = low if falling else high
+        if fraction is None:
+            move = np.clip(target - value, -fall_move, rise_move)
+        else:
+            move = fraction * (target - value)
         after = time >= rise
-        vout[after] = value + np.sign(move) * np.minimum((time[after] - rise) * rate, abs(move))
+        vout[after] = value + np.sign(move) * np.minimum((time[after] - rise) * 100e6, abs(move))
         value += move
 
     # Kick VOUT as the ADC lets go
@@ -282,35 +282,35 @@ def measure_slew(tmp_path, record):
 
 
 def test_slewtest_plateaus_and_slews(tmp_path):
-    figures = measure_slew(tmp_path, slew_record(60e6, 90e6))
+    figures = measure_slew(tmp_path, slew_record(0.1, 0.075))
     assert figures["plateau_high_v"] == pytest.approx(AG + 0.3 + STEP_OFFSET, abs=1e-4)
     assert figures["plateau_low_v"] == pytest.approx(AG - 0.3 + STEP_OFFSET, abs=1e-4)
     assert figures["step_v"] == pytest.approx(0.6, abs=1e-4)
-    assert figures["slew_fall_vus"] == pytest.approx(60, rel=1e-3)
-    assert figures["slew_rise_vus"] == pytest.approx(90, rel=1e-3)
+    # Moves of 0.1 and 0.075 V in each 200 ns period
+    assert figures["slew_fall_vus"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["slew_rise_vus"] == pytest.approx(0.375, rel=1e-3)
 
 
-@pytest.mark.parametrize("phase", [0, 3])
-def test_slewtest_picks_fastest_phase_in_both_orders(tmp_path, phase):
-    figures = measure_slew(tmp_path, slew_record(60e6, 90e6, fast=(phase, 130e6, 170e6)))
-    assert figures["slew_fall_vus"] == pytest.approx(130, rel=1e-3)
-    assert figures["slew_rise_vus"] == pytest.approx(170, rel=1e-3)
+def test_slewtest_keeps_each_step_in_its_own_figure(tmp_path):
+    figures = measure_slew(tmp_path, slew_record(0.075, 0.1))
+    assert figures["slew_fall_vus"] == pytest.approx(0.375, rel=1e-3)
+    assert figures["slew_rise_vus"] == pytest.approx(0.5, rel=1e-3)
 
 
 def test_slewtest_unsettled_plateau_fails(tmp_path):
     with pytest.raises(MeasureError, match="low plateau has not settled"):
-        measure_slew(tmp_path, slew_record(60e6, 90e6, fraction=0.05))
+        measure_slew(tmp_path, slew_record(0.1, 0.075, fraction=0.05))
 
 
 def test_slewtest_without_second_step_fails(tmp_path):
-    record = slew_record(60e6, 90e6)
+    record = slew_record(0.1, 0.075)
     record["step"] = np.where(record["time"] >= STEP_START, VDD, 0.0)
     with pytest.raises(MeasureError, match="STEP never falls"):
         measure_slew(tmp_path, record)
 
 
 def test_slewtest_without_output_step_fails(tmp_path):
-    record = slew_record(60e6, 90e6)
+    record = slew_record(0.1, 0.075)
     record["vout"] = np.full_like(record["time"], AG + 0.3)
     with pytest.raises(MeasureError, match="VOUT does not fall"):
         measure_slew(tmp_path, record)
@@ -318,7 +318,7 @@ def test_slewtest_without_output_step_fails(tmp_path):
 
 def test_slewtest_short_record_fails(tmp_path):
     with pytest.raises(MeasureError, match="record holds 3.0. us of the low STEP level"):
-        measure_slew(tmp_path, slew_record(60e6, 90e6, end=STEP_START + STEP_LEVEL + 3e-6))
+        measure_slew(tmp_path, slew_record(0.1, 0.075, end=STEP_START + STEP_LEVEL + 3e-6))
 
 
 def test_slewtest_garbled_or_missing_input_fails(tmp_path):
@@ -326,7 +326,7 @@ def test_slewtest_garbled_or_missing_input_fails(tmp_path):
         benches.measure("slewtest", CASES / "garbled.txt")
     with pytest.raises(MeasureError, match="no waveform file"):
         benches.measure("slewtest", tmp_path / "wave.txt")
-    record = slew_record(60e6, 90e6)
+    record = slew_record(0.1, 0.075)
     del record["step"]
     with pytest.raises(MeasureError, match="missing columns"):
         measure_slew(tmp_path, record)
