@@ -12,7 +12,7 @@ CROSSING_CONFIG := runs/crossings.toml
 CROSSINGS := ss_cold ff_hot_low_supply ss_hot_passives_low ss_cold_passives_low ff_hot_passives_high ff_hot_low_supply_passives_high
 CROSSING_BENCHES := settle clkgen testbus stability ota bias
 
-.PHONY: all setup build test layout picture typical sim crossings check clean
+.PHONY: all setup build test layout picture typical sim crossings flow check clean
 
 all: build
 
@@ -79,6 +79,10 @@ crossings: build layout
 	@# Fail on a run that gave no figure, since signoff sim exits 1 for a missed row and a void run alike
 	@broken="$$(awk '$$3 > 1 {print $$1 "." $$2}' build/crossings/status.txt) $$(grep -L '^row ' build/crossings/*.log) $$(grep -l '^row .*, not measured' build/crossings/*.log)"; \
 	if [ -n "$${broken// /}" ]; then echo "crossings: runs without figures: $$broken"; exit 1; fi
+
+# Run the controller through the kit's OpenROAD flow
+flow:
+	bash flow/run.sh
 
 # Build, test, then sign off every configuration
 check: build test layout
