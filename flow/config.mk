@@ -26,6 +26,11 @@ export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 
+# Pad the tie cells before each legalisation
+export PRE_DETAIL_PLACE_TCL = $(FLOW_CONFIG_DIR)/padding.tcl
+export PRE_CTS_TCL = $(FLOW_CONFIG_DIR)/padding.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_CONFIG_DIR)/padding.tcl
+
 # Run each tool on one thread
 export NUM_CORES = 1
 
