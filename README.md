@@ -57,7 +57,7 @@ Every figure below comes from the CI run of commit 31c1340 (`make check`, which 
 | Early-phase advance | at least 1 ns | 1.36 ns | ff_hot | met | CI, 31c1340 |
 | PS and PA overlap | at most 0 ns | 0 ns | all | met | CI, 31c1340 |
 
-The settle bench lowers the feedback factor from 0.68 to 0.53 with its 0.6 pF stimulus branch, so its settling and slew figures are conservative. The OTA rows hold one OTA with its output at AG and a DC input, so their currents are static, while the settle bench's slew ratio holds at every corner. The model, the controller's own testbench and reset test, and its flow are not built yet, so their rows are not measured.
+The settle bench lowers the feedback factor from 0.68 to 0.53 with its 0.6 pF stimulus branch, so its settling and slew figures are conservative. The OTA rows hold one OTA with its output at AG and a DC input, so their currents are static, while the settle bench's slew ratio holds at every corner. The model and the controller's own testbench and reset test are not built yet, so their rows are not measured. The controller's flow rows come from a run outside CI, in the table of the controller flow below.
 
 ### Drawn OTA core
 
@@ -70,6 +70,19 @@ The settle bench lowers the feedback factor from 0.68 to 0.53 with its 0.6 pF st
 | Planted layout fault (an input gate on the wrong net) | caught by LVS | CI, 31c1340 |
 
 ![Drawn OTA core](doc/ota_layout.png)
+
+### Controller flow
+
+flow/run.sh takes rtl/auctra_ctrl.sv through the kit's OpenROAD flow scripts for sky130hd, with the constraints of flow/constraint.sdc (a 200 ns clock and 5% derates, early and late, on cells and nets). The flow repairs timing at the slow (ss, 100 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) Liberty views with 0.2 ns of hold margin, and sizes the die for 30% utilisation by the synthesised cells. The script then times the routed database at both corners with the flow's extracted parasitics and adds up the detailed router's DRC markers, the antenna violations, the slew and capacitance violations and the items of the kit's KLayout DRC deck on the GDS. You run it with `make flow`, and `signoff run` runs it as the bench flow. Everything that it writes goes under build/flow.
+
+| Figure | Limit | Result | Run |
+|---|---|---|---|
+| Worst setup slack, both corners | at least 0 ns | 57.529 ns (slow) | make flow, d784252 |
+| Worst hold slack, both corners | at least 0 ns | 0.210 ns (fast) | make flow, d784252 |
+| Routing, antenna, electrical and DRC violations | at most 0 | 0 | make flow, d784252 |
+| Cells, without fill and taps | none | 105 (28 registers, 14 repair buffers, 6 in the clock tree), 1295 um2 | make flow, d784252 |
+| Die | none | 64.27 by 64.27 um, with cells and taps on 40% of the core | make flow, d784252 |
+| CPU time of the whole run | none | 98 s, one thread | make flow, d784252 |
 
 ## Blocks
 
@@ -99,7 +112,7 @@ A new code is accepted after two equal samples of the synchronised pins, and a c
 
 ## Setting up and checking
 
-The checks need `signoff`, the project's sign-off tool, on PATH, besides ngspice, Icarus Verilog and the sky130A kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open list, signoff/pending, which CI prints.
+The checks need `signoff`, the project's sign-off tool, on PATH, besides ngspice, Icarus Verilog and the sky130A kit under PDK_ROOT. The controller's flow also needs Yosys, OpenROAD and KLayout on PATH and the OpenROAD flow scripts under FLOW_HOME. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open list, signoff/pending, which CI prints.
 
 On a fresh machine, run these two commands from the project's root:
 
@@ -116,6 +129,8 @@ While you work on one block, run one bench at one corner, or every bench at tt w
 make sim BENCH=settle CORNER=tt
 make typical
 ```
+
+`make flow` runs the controller's flow alone, in about a minute and a half.
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (runs/crossings.toml), and `make picture` renders the layout picture from the GDS.
 
