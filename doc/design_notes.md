@@ -501,3 +501,55 @@ On the extracted OTA the settle bench's slew ratio under mismatch (8 samples at 
 | M3B eleven fingers (gain 1.375), extracted OTA (CI run of 31c1340 for the first two columns) | 0.87 to 1.02 | 0.80 to 1.33, 2 outside | 20.1 |
 
 The wider replicas moved the nominal ratio and did not narrow the spread, so the replica's own mismatch is not what spreads the falling slew. The last attempt is adopted, since it centres the ratio at every corner and brings ss at -40 C with the passives low back into the band (0.84). Its spread, 0.80 to 1.33, is wider than the band allows at any centre (1.25 over 0.8), so slew_ratio_mismatch stays on the open list.
+
+## The filter model
+
+The model (model/) computes the filter from its capacitor counts and its blocks' simulations at the corner that signoff gives it, and compares its gain at 250 kHz with the whole transistor filter run at the same corner. model/equations.py holds the terms, each a function with its equation:
+
+| Term | Source of its parameters |
+|---|---|
+| Transfer function of the unit counts, H(z) = a_in b z / ((1 + d) z^2 - (2 + d - a_fb b) z + 1) | unit capacitors counted by net in the netlist's scnet |
+| Finite OTA gain, from charge conservation with each summing node at -V/A | Gm over output conductance of one OTA, output held at AG (model/ota_block.sp) |
+| Linear settling in each phase, eps = exp(-t beta Gm / C_eff) | Gm, the phase's feedback factor and load from the counts and wire estimates, the P2 width of the transistor run |
+| Slewing, C_eff dV/dt = I_out(beta (V_target - V)) | the OTA's output current against its input, output held at AG |
+| Capacitor mismatch, sigma_C/C = A_C / sqrt(W L N) | the kit's MIM matching constant and the unit's size |
+| Supply coupling, each OTA's input-referred supply gain and the early switches' channel charge through their gains to VOUT | a follower OTA with VDD driven, the switch sizes in the netlist, the native device's oxide |
+| kT/C of every branch, 2 k T C a period | the counts |
+| OTA noise, .noise of each OTA in its integrating network, sampled and folded | model/ota_block.sp with the sparse solver |
+
+The gain at 250 kHz comes from a time-domain run of the model at the corner bench's amplitude (0.15 V), so slewing and finite gain act together. The whole response, the noise spectrum and the supply rejection against frequency come from the linear part and are written as tables into the run folder for the datasheet.
+
+The first run at ss_hot gave 2.36 dB of gain error. The OTA delivers 8.9 uA into its held output at zero input there, its own offset, and the settling equation then stopped short of every target, because a current that does not vanish at zero error holds the output away from it. The drive curve is now centred on its zero crossing, and the offset stays a separate figure. The four corners then gave these figures (dev runs, `signoff sim signoff/auctra.toml model --corner C --samples 0`, extracted OTA):
+
+| Corner | Model, dB | Transistors, dB | gain_error_db | Noise estimate, uVrms (kT/C, OTAs) | Ripple rejection, model, dB | CPU, s |
+|---|---|---|---|---|---|---|
+| tt | -3.073 | -3.115 | 0.042 | 281 (103, 262) | 43.3 | 54 |
+| ss_hot | -3.092 | -3.113 | 0.021 | 275 (105, 254) | 46.1 | 51 |
+| ss_cold | -3.067 | -3.042 | 0.026 | 229 (85, 213) | 44.8 | 57 |
+| ff_hot | -3.075 | -3.167 | 0.092 | 341 (121, 319) | 41.7 | 50 |
+
+The noise estimate misses the stretch row's 150 uVrms at every corner. Each OTA's output noise in its integrating network is about 20 nV/sqrt(Hz) and stays flat to 100 MHz or more, past the loop's crossover, so each phase samples about 230 uVrms at OTA2's output. The architecture's budget of 60 to 90 uVrms for the OTAs assumed a noise bandwidth set by the loads alone. The model's supply rejection at 100 kHz (42 to 46 dB) lies well under the ripple bench's figures (43 to 63 dB in the CI run of 31c1340), because its switch term, half of each switch's channel charge on each side, takes no account of the cancellation that the 2 : 1 switch sizes give in the circuit. With the OTA term alone the model gives 69.7 dB at tt. Both are first-order estimates and hold no row.
+
+## The slew test's per-phase slew measured the ADC
+
+The first measurement of the slewtest bench took the largest 20 to 80 percent rate within one P2 phase of each step, and gave 580 to 1680 V/us. The largest rate came 0.06 to 0.17 ns after P2 rose, as the ADC's capacitor, reset to AG, joined VOUT, so the figure measured the ADC switch's charge sharing. A phase of the slew test moves VOUT by at most about 110 mV, so OTA2 never slews hard there. Each slew is now the step's own 20 to 80 percent rate on the ADC samples, about 0.376 V/us both ways at every corner, and the settle bench holds the OTA's slew.
+
+The first slewtest deck took VIN's source from the AG source, 0.3 V above it. It gave the same plateaus, but the run took 469 s at tt against 103 s, with 12 Newton iterations at each time point against 4. VIN's source now returns to ground.
+
+## CPU time with the model, the slew test and the flow
+
+The CI run of commit 31c1340 took 134.1 CPU-minutes. The model (about 54 s a corner), the slew test (about 100 s a corner), the flow (about 95 s), the logic bench and the new planted faults add about 13 CPU-minutes. These attempts were made to keep the whole run under 150 CPU-minutes. Each is a dev run against the figure of the CI run of 31c1340 at the same corner.
+
+| Attempt | Bench and corner | Before | After | CPU before, s | CPU after, s | Kept |
+|---|---|---|---|---|---|---|
+| THD over one period in place of two (25.5 us) | thd, ss_cold | -59.51 dB | -55.79 dB | 220 | 129 | no, 3.7 dB off; tt -62.49 against -57.00 and ss_hot -65.58 against -59.07 |
+| truncation tolerance 10 in place of 7 | corner, tt | -3.1153 dB | -3.1147 dB | 45.5 | 39.9 | no, see the next rows |
+| same | passband, ff_hot | -0.1543 dB | -0.1671 dB | 266 | 233 | no, 0.013 dB against a tenth of the margin, 0.0096 dB |
+| same | ripple, ss_cold | 42.87 dB | 45.51 dB | 262 | 250 | no, 2.6 dB against 0.29 dB |
+| same | offset, tt | 16.21 mV | 16.12 mV | 45 | 42 | no, 16.42 mV at reltol 1e-5 |
+| settle steps 1.8 us earlier, step cap 0.5 ns in place of 0.2 ns | settle, ss_hot | 32.95 ns, 67.91 and 78.06 V/us, 0.870 | 32.92 ns, 67.44 and 78.45 V/us, 0.860 | 55 | 27 | yes |
+| same | settle, tt | 22.32 ns, 0.934 | 22.27 ns, 0.930 | 56 | 29 | yes |
+| clock-generator bench step cap 1 ns in place of 0.2 ns | clkgen, ff_hot | gap 7.038 ns, advance 1.3630 ns | 7.037 ns, 1.3633 ns | 36 | 20 | yes |
+| same | clkgen, ss_cold | gap 12.735 ns, longest 13.288 ns, advance 2.1037 ns | 12.702, 13.263, 2.1136 ns | 38 | 22 | yes |
+
+The settle bench with both changes was rerun at reltol 1e-5 at ss_hot (dev runs). With the 0.2 ns cap it gave a slew ratio of 0.8649, with the 0.5 ns cap 0.8626, against 0.8644 and 0.8597 at reltol 1e-4, and the settling time 32.945 and 32.927 ns. The slew ratio moves by 0.005 against a tenth of its margin at ss_hot, 0.0064, the largest move of the adopted changes.
