@@ -12,7 +12,7 @@ CROSSING_CONFIG := runs/crossings.toml
 CROSSINGS := ss_cold ff_hot_low_supply ss_hot_passives_low ss_cold_passives_low ff_hot_passives_high ff_hot_low_supply_passives_high
 CROSSING_BENCHES := settle clkgen testbus stability ota bias
 
-.PHONY: all setup build test layout picture typical sim crossings flow check clean
+.PHONY: all setup build test layout picture typical sim crossings flow datasheet check clean
 
 all: build
 
@@ -41,6 +41,13 @@ build/layout/ota_merged.spice: build/layout/ota.gds layout/merge.py circuit/ota.
 # Render the layout picture of the design notes
 picture: build/layout/ota.gds
 	$(LAYOUT_PYTHON) layout/render.py $< doc/ota_layout.png
+
+# Plot the datasheet's curves from the model and the last signoff run
+# VALUES is the values.csv of the signoff run whose transistor figures are plotted, and RUN names it.
+VALUES ?= build/signoff/auctra/spec/values.csv
+RUN ?= make check
+datasheet: build layout picture
+	$(PYTHON) scripts/datasheet.py --values $(VALUES) --run "$(RUN)"
 
 # Test the measurement code
 test:

@@ -208,6 +208,10 @@ foreach k 1 2 3 4 5 6
   let share = loopdb[j-1]/(loopdb[j-1] - loopdb[j])
   let fcross = 10^(log10(f[j-1]) + share*(log10(f[j]) - log10(f[j-1])))
   let margin = 180 + loopph[j-1] + share*(loopph[j] - loopph[j-1])
+  * Wrap the margin into -180 to 180 degrees, since cph unwraps the phase through every pole
+  if margin > 180
+    let margin = margin - 360
+  end
   let fcrossmhz = fcross/1e6
   if found = 0
     let margin = 0

@@ -36,7 +36,7 @@ The plan was reviewed before design work by readers who had taken no part in it 
      - With 0.25 pF branches the kT/C noise is 149 uVrms at 27 C, before OTA noise, against the 150 uVrms stretch row.
      - major (stretch)
      - Branches of 0.5 pF, for about 105 uVrms of kT/C noise.
-     - model bench, row noise (not built yet)
+     - model bench, stretch row noise, unmet at 229 to 341 uVrms (design notes, the filter model)
    * - 6
      - Codes held for 2 us put the bus sample after the select had dropped, because the freeze lands 0.3 to 1 us after the code changes.
      - major
@@ -46,22 +46,22 @@ The plan was reviewed before design work by readers who had taken no part in it 
      - V1 equals V2 at DC, so a DC input cannot tell the nodes apart and swapped selects would pass.
      - major
      - The bus is read while a 250 kHz signal moves, and each bus value is compared with its own node's held value.
-     - testbus bench, row bus_error; the planted fault that swaps the selects is not built yet
+     - testbus bench, row bus_error; fault_logic, which swaps the selects and is caught by the logic bench
    * - 8
      - A skew between separately synchronised TEST pins shows code 11 for one cycle, and the STEP swap then disturbs V2 for 3.4 us.
      - major
      - A code is accepted after two equal synchronised samples, and every change passes through normal mode.
-     - controller bench (not built yet)
+     - logic bench, row logic_bench
    * - 9
      - The slew test never ran on transistors, so a wrong swap sense or an overlap of PS and PA would pass.
      - major
      - The clock generator latches STEP while both phases are low, and a slewtest bench holds the two output plateaus.
-     - clkgen bench row clock_select_overlap; slewtest bench (not built yet)
+     - clkgen bench row clock_select_overlap; slewtest bench, row slew_step
    * - 10
      - FRZ1 released on a rising edge can clip P1 (FRZ2 likewise on a falling edge), and reset dropped a freeze at once.
      - minor
      - Each freeze moves only on the edge that moves the gated clock the same way, and reset drops the selects at once but releases a freeze on its safe edge.
-     - testbus bench row bus_phase; controller bench edge checks (not built yet)
+     - testbus bench row bus_phase; logic bench, row logic_bench and row logic_reset
    * - 11
      - A 60 us whole-filter run of about 280 devices takes about 270 s, more than the plan allowed.
      - major

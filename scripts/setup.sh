@@ -19,8 +19,8 @@ else
     echo "setup: make, iverilog, ngspice, python3 and time are present"
 fi
 
-# Install the Python packages that the measurement code and its tests import
-for module in numpy pytest; do
+# Install the Python packages that the measurement code, the model, their tests and the plots import
+for module in numpy pytest matplotlib; do
     if python3 -c "import $module" 2>/dev/null; then
         echo "setup: python module $module is present"
     else
