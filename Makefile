@@ -12,7 +12,7 @@ CROSSING_CONFIG := runs/crossings.toml
 CROSSINGS := ss_cold ff_hot_low_supply ss_hot_passives_low ss_cold_passives_low ff_hot_passives_high ff_hot_low_supply_passives_high
 CROSSING_BENCHES := settle clkgen testbus stability ota bias
 
-.PHONY: all setup build test layout picture typical sim crossings check clean
+.PHONY: all setup build test logic layout picture typical sim crossings check clean
 
 all: build
 
@@ -26,6 +26,10 @@ build: build/ctrl.vvp
 build/ctrl.vvp: rtl/auctra_ctrl.sv benches/lib/auctra_ctrl_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+# Run the controller's testbench and reset test in Icarus
+logic:
+	bash benches/logic.sh
 
 # Draw the OTA core and extract it with its fingers merged
 layout: build/layout/ota.gds build/layout/ota_merged.spice
