@@ -93,7 +93,7 @@ The clock generator takes VBN for its current-starved delay cells. The network m
 | 00 | normal | nothing |
 | 01 | integrator 1 on the bus | the clock is frozen in P2, then SEL1 joins V1 to TBUS |
 | 10 | integrator 2 on the bus | the clock is frozen in P1, then SEL2 joins V2 to TBUS |
-| 11 | slew test | not built yet, STEP stays low |
+| 11 | slew test | STEP toggles every 32 CLK cycles (fclk/64), and the clock generator swaps the phases of the C_in signal-side switches with it |
 
 A new code is accepted after two equal samples of the synchronised pins, and a change between two test codes passes through normal mode. RST_N drops the selects at once.
 
@@ -118,6 +118,8 @@ make typical
 ```
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (runs/crossings.toml), and `make picture` renders the layout picture from the GDS.
+
+`make logic` runs the controller's self-checking testbench and its reset test in Icarus, as the logic bench of signoff/auctra.toml does, and prints their figures `failures` and `unknown_outputs`.
 
 ## Run times
 
