@@ -112,14 +112,21 @@ module auctra_ctrl_bench;
     // A select or STEP may also fall at the instant RST_N falls.
     task automatic check_edge(string name, logic value, bit rises_on_clk_rise, bit falls_at_reset);
         bit on_rise, on_fall;
+        string rise_edge, fall_edge;
         on_rise = clk === 1'b1 && $time == last_rise;
         on_fall = clk === 1'b0 && $time == last_fall;
+        rise_edge = "falling";
+        fall_edge = "rising";
+        if (rises_on_clk_rise) begin
+            rise_edge = "rising";
+            fall_edge = "falling";
+        end
         if (value === 1'b1 && !(rises_on_clk_rise ? on_rise : on_fall))
-            fail($sformatf("%s rose away from a %s CLK edge", name, rises_on_clk_rise ? "rising" : "falling"));
+            fail($sformatf("%s rose away from a %s CLK edge", name, rise_edge));
         else if (value === 1'b0 && falls_at_reset && $time == reset_at && !rst_n)
             ;
         else if (value === 1'b0 && !(rises_on_clk_rise ? on_fall : on_rise))
-            fail($sformatf("%s fell away from a %s CLK edge", name, rises_on_clk_rise ? "falling" : "rising"));
+            fail($sformatf("%s fell away from a %s CLK edge", name, fall_edge));
         else if (value !== 1'b0 && value !== 1'b1)
             fail($sformatf("%s went unknown", name));
     endtask
