@@ -97,7 +97,7 @@ def main():
             key = (row, corner)
             if key in values:
                 axes.plot(freq, values[key], "o", color=COLOURS[corner], ms=4)
-    axes.set(xlabel="Frequency, Hz", ylabel="Gain, dB", ylim=(-45, 3), title="Magnitude response, model lines and transistor points")
+    axes.set(xlabel="Frequency, Hz", ylabel="Gain, dB", ylim=(-35, 3), title="Magnitude response, model lines and transistor points")
     axes.grid(True, which="both", lw=0.3)
     axes.legend(fontsize=7)
     figure.subplots_adjust(bottom=0.2)
@@ -108,13 +108,16 @@ def main():
     figure, panels = plt.subplots(1, 2, figsize=SIZE, sharey=True)
     for panel, corner in zip(panels, SETTLE_CORNERS):
         wave = read_table(runs[("settle", corner)] / "wave.txt", need=("time", "p2", "frz2", "v2"))
-        time, frz2, v2 = wave["time"], wave["frz2"], wave["v2"]
+        time, frz2, v2, p2 = wave["time"], wave["frz2"], wave["v2"], wave["p2"]
         level = 0.5 * (frz2.max() + frz2.min())
-        starts = time[1:][(frz2[:-1] < level) & (frz2[1:] >= level)]
+        freezes = time[1:][(frz2[:-1] < level) & (frz2[1:] >= level)]
+        middle = 0.5 * (p2.max() + p2.min())
+        rises = time[1:][(p2[:-1] < middle) & (p2[1:] >= middle)]
+        starts = [rises[rises > freeze - 100e-9][0] for freeze in freezes]
         for start, name in zip(starts, ("rising", "falling")):
             window = (time >= start - 20e-9) & (time <= start + 120e-9)
             panel.plot(1e9 * (time[window] - start), v2[window], lw=1, label=name)
-        panel.set(xlabel="Time from the frozen P2's start, ns", title=corner)
+        panel.set(xlabel="Time from the start of P2, ns", title=corner)
         panel.grid(True, lw=0.3)
         panel.legend(fontsize=7)
     panels[0].set_ylabel("V2, V")
