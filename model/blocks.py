@@ -1,5 +1,6 @@
 """Block simulations for the filter model."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -150,7 +151,15 @@ def filter_gain(header, netlist, folder):
             body.append(f".include {ROOT / words[1]}")
         else:
             body.append(line)
-    controller = (ROOT / "benches" / "lib" / "controller.sp").read_text().replace("$ROOT", str(ROOT))
+    # Give the controller's compiled RTL a name of this run's own
+    # A run that loaded the shared build/ctrl.vvp by its path hung at the first time step while
+    # other runs loaded it too, so each run links it under its own name, as signoff does.
+    link = Path(folder) / f"cosim_model_{os.getpid()}"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(ROOT / "build" / "ctrl.vvp")
+    controller = (ROOT / "benches" / "lib" / "controller.sp").read_text().replace(
+        "$ROOT/build/ctrl.vvp", f"./{link.name}")
     text = "\n".join([lines[0], *body]).replace(f".include {ROOT / 'benches/lib/controller.sp'}", controller)
     run_deck("corner", text + "\n", folder)
 

@@ -553,3 +553,7 @@ The CI run of commit 31c1340 took 134.1 CPU-minutes. The model (about 54 s a cor
 | same | clkgen, ss_cold | gap 12.735 ns, longest 13.288 ns, advance 2.1037 ns | 12.702, 13.263, 2.1136 ns | 38 | 22 | yes |
 
 The settle bench with both changes was rerun at reltol 1e-5 at ss_hot (dev runs). With the 0.2 ns cap it gave a slew ratio of 0.8649, with the 0.5 ns cap 0.8626, against 0.8644 and 0.8597 at reltol 1e-4, and the settling time 32.945 and 32.927 ns. The slew ratio moves by 0.005 against a tenth of its margin at ss_hot, 0.0064, the largest move of the adopted changes.
+
+## A model run hung in the controller's co-simulation
+
+In the first CI run with the model (commit 8d97abb) the model's whole-filter run at tt stopped at its first time step, with ngspice and its Icarus thread both waiting and no CPU time spent, while the other benches ran on. The deck loaded build/ctrl.vvp by its path, which other runs were loading at the same time, where signoff links the file into each plain deck's run folder under a name of that run's own. The model now does the same. The cause inside the co-simulation was not found, and that CI run was stopped by hand after 30 minutes.
