@@ -1,7 +1,7 @@
 Auctra design review
 ====================
 
-The plan was reviewed before design work by readers who had taken no part in it and who worked concrete cases through it by hand. Each finding below was checked against the plan's own equations, and the plan was changed without easing any limit of the specification. A second reading of the plan, also by hand and without simulation, gave cases 12 and 13. Cases 14 to 20 come from a reading of the filter as first built, on the schematic at every corner, by a reviewer who had no part in it, and each was checked by rerunning the bench named. The last column names the bench or run that covers each case, and every figure in the fixes comes from the CI run of commit 31c1340 unless a design note is named.
+The plan was reviewed before design work by readers who had taken no part in it and who worked concrete cases through it by hand. Each finding below was checked against the plan's own equations, and the plan was changed without easing any limit of the specification. A second reading of the plan, also by hand and without simulation, gave cases 12 and 13. Cases 14 to 20 come from a reading of the filter as first built, on the schematic at every corner, by a reviewer who had no part in it, and each was checked by rerunning the bench named. The last column names the bench or run that covers each case, and every figure in the fixes comes from the CI run of commit 4716583 unless a design note is named.
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +90,7 @@ The plan was reviewed before design work by readers who had taken no part in it 
    * - 16
      - The replicas that set VNTRI, VPTRI and VCN do not copy the devices that they bias, both nonlinear mirrors sit deep in triode at ss_hot, and the pull-down mirror sees twice the current of the pull-up mirror, so the slew ratio is 0.69 at ff_hot and 0.64 to 1.31 under mismatch.
      - critical
-     - VPTRI and VNTRI come from one finger each of M4A with M4C and of M3A with M3C, at one finger's share of the quiescent current. M3A is sized for twice I0 plus the floor against its replica, so both mirrors reach their edge at the same input, and M3B gives 1.375 for the extra mirror of the pull-down path, lowered from 1.5 to centre the settle ratio under mismatch. VCN comes from one cascode finger over a long lvt device in triode, because the pair drain must follow the tail, which the generator cannot copy without AG. The settle ratio now holds at every corner. The static drive ratio misses at tt (1.53) and ss_cold (1.28) at 0.1 V and at ss_cold at 0.4 V (0.78), and the ratios under mismatch still spread, 0.80 to 1.33 for the settle bench and 0.78 to 2.13 for the static drive (design notes, the repaired class-AB drive).
+     - VPTRI and VNTRI come from one finger each of M4A with M4C and of M3A with M3C, at one finger's share of the quiescent current. M3A is sized for twice I0 plus the floor against its replica, so both mirrors reach their edge at the same input, and M3B gives 1.375 for the extra mirror of the pull-down path, lowered from 1.5 to centre the settle ratio under mismatch. VCN comes from one cascode finger over a long lvt device in triode, because the pair drain must follow the tail, which the generator cannot copy without AG. The settle ratio now holds at every corner. The static drive ratio misses at tt (1.53) and ss_cold (1.28) at 0.1 V and at ss_cold at 0.4 V (0.78), and the ratios under mismatch still spread, 0.80 to 1.32 for the settle bench and 0.78 to 2.13 for the static drive (design notes, the repaired class-AB drive).
      - ota bench, rows ota_drive_ratio and ota_drive_ratio_mismatch; settle bench, rows slew_ratio and slew_ratio_mismatch; fault_circuit
    * - 17
      - The start-up bench compares each signal only with its own final value, so a stuck filter passes.

@@ -6,12 +6,12 @@ from pathlib import Path
 
 
 def run_seconds(folder):
-    # Take the deck's write as the start and the log's last write as the end
-    deck = folder / "run.sp"
-    log = folder / "run.log"
-    if not deck.exists() or not log.exists():
-        return None
-    return max(0.0, log.stat().st_mtime - deck.stat().st_mtime)
+    # Take the deck's or command line's write as the start and the log's last write as the end
+    for start, log in (("run.sp", "run.log"), ("command.log.cmd", "command.log")):
+        start, log = folder / start, folder / log
+        if start.exists() and log.exists():
+            return max(0.0, log.stat().st_mtime - start.stat().st_mtime)
+    return None
 
 
 def main():
@@ -39,7 +39,7 @@ def main():
         total += sum(times)
         note = f" ({unread} without a log)" if unread else ""
         print(f"| {bench.name} | {len(times)}{note} | {sum(times):.0f} | {max(times):.0f} |")
-    print(f"runtimes: {total:.0f} s in all, {total / 3600:.2f} h, one ngspice thread a run")
+    print(f"runtimes: {total:.0f} s in all, {total / 3600:.2f} h, one thread a run")
     return 0
 
 

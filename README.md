@@ -17,57 +17,67 @@ Integrator 1 integrates in P1 and integrator 2 in P2, and the ADC samples VOUT a
 
 ## Results
 
-Every figure below comes from the CI run of commit 31c1340 (`make check`, which runs `signoff run signoff/auctra.toml` and `signoff run signoff/ota.toml`) over the corners tt, ss_hot, ss_cold and ff_hot, and eight mismatch samples at tt where a row asks for them. Both OTAs are the extraction of the drawn core (Magic, capacitance only, fingers merged), so every figure that passes through the OTA is extracted. The bias generator, clock generator, switch network and test-bus mux are schematics with junction areas and estimated wire loads. No figure comes from the model, which is not built yet. The filter's run ended SIGNOFF OPEN, with every row that misses on the open list, signoff/pending, and the drawn OTA's run ended SIGNOFF PASS.
+Every figure below comes from the CI run of commit 4716583 (`make check`, which runs `signoff run signoff/auctra.toml` and `signoff run signoff/ota.toml`) over the corners tt, ss_hot, ss_cold and ff_hot, and eight mismatch samples at tt where a row asks for them. Both OTAs are the extraction of the drawn core (Magic, capacitance only, fingers merged), so every figure that passes through the OTA is extracted. The bias generator, clock generator, switch network and test-bus mux are schematics with junction areas and estimated wire loads. The model's figures come from the model at each corner, fed by its own block simulations of the extracted OTA. The filter's run ended SIGNOFF OPEN, with every row that misses on the open list, signoff/pending, and the drawn OTA's run ended SIGNOFF PASS.
 
-| Row | Limit | Worst figure | Where | Status | Run |
+| Row | Limit | Worst figure | Where | Status | Source |
 |---|---|---|---|---|---|
-| Gain at 20 kHz | -0.25 to 0.25 dB | -0.154 dB | ff_hot | met | CI, 31c1340 |
-| Gain at 250 kHz | -3.35 to -2.65 dB | -3.170 dB | ff_hot | met | CI, 31c1340 |
-| Gain at 500 kHz, at tt | -14 to -11 dB | -12.385 dB | tt | met | CI, 31c1340 |
-| Gain at 500 kHz, every corner | -14 to -11 dB | -12.434 to -12.349 dB | all | met | CI, 31c1340 |
-| Settling time, 0.6 V step into 1 mV | at most 80 ns | 32.95 ns | ss_hot | met | CI, 31c1340 |
-| Tail against a 1 us frozen phase | at most 1 mV | 0.022 mV | ss_hot | met | CI, 31c1340 |
-| Rising slew rate | at least 60 V/us | 67.9 V/us | ss_hot | met | CI, 31c1340 |
-| Falling slew rate | at least 60 V/us | 78.1 V/us | ss_hot | met | CI, 31c1340 |
-| Rising over falling slew rate | 0.8 to 1.25 | 0.870 to 1.022 | all | met | CI, 31c1340 |
-| Same, under mismatch | 0.8 to 1.25 | 0.796 to 1.331, 2 outside | tt | missed, open | CI, 31c1340 |
-| Supply ripple rejection | at least 40 dB | 42.87 dB | ss_cold | met | CI, 31c1340 |
-| Same, under mismatch | at least 40 dB | 52.11 dB | tt sample 2 | met | CI, 31c1340 |
-| Test-bus error | at most 2 mV | 0.075 mV | ff_hot | met | CI, 31c1340 |
-| Shortest clock phase through the bus modes | at least 80 ns | 82.0 ns | ss_cold | met | CI, 31c1340 |
-| Supply current | at most 300 uA | 226.7 uA | tt | met | CI, 31c1340 |
-| Phase margin, each OTA in each phase | at least 60 deg | 67.4 deg | ff_hot | met | CI, 31c1340 |
-| Phase margin, OTA2 after the ADC lets go | at least 60 deg | 68.8 deg | ff_hot | met | CI, 31c1340 |
-| Start-up time | at most 20 us | 2.01 us | ss_cold | met | CI, 31c1340 |
-| THD at 0.6 Vpp and 50 kHz (stretch) | at most -55 dB | -59.5 dB | ss_cold | met | CI, 31c1340 |
-| Output offset (reported) | none | 9.0 to 19.4 mV | all | measured | CI, 31c1340 |
-| Output offset spread (reported) | none | 9.8 mV sigma | tt | measured | CI, 31c1340 |
-| OTA gain | at least 60 dB | 60.28 dB | ss_hot | met | CI, 31c1340 |
-| OTA Gm | at least 0.7 mS | 1.156 mS | ss_hot | met | CI, 31c1340 |
-| OTA supply rejection at 100 kHz | at least 60 dB | 62.2 dB | ff_hot | met | CI, 31c1340 |
-| OTA current at 0.3 V of input, up and down | at least 200 uA | 320.7 and 390.9 uA | ss_hot | met | CI, 31c1340 |
-| OTA current at 0.1 V of input, up and down | at least 150 uA | 182.3 and 169.9 uA | ss_hot, ss_cold | met | CI, 31c1340 |
-| OTA current at 0.4 V of input, up and down | at least 300 uA | 336.9 and 402.3 uA | ss_hot | met | CI, 31c1340 |
-| OTA current still rising at 0.4 V, up and down | at least 0 uA over the last 50 mV | 0.73 and 4.64 uA | ss_cold, ss_hot | met | CI, 31c1340 |
-| OTA up over down current at 0.1 V and 0.4 V | 0.8 to 1.25 | 0.778 to 1.525 | all | missed, open | CI, 31c1340 |
-| Same, under mismatch | 0.8 to 1.25 | 0.775 to 2.129, 9 of 16 outside | tt | missed, open | CI, 31c1340 |
-| OTA phase margin, switches as resistors | at least 60 deg | 62.4 deg | ff_hot | met | CI, 31c1340 |
-| IBIAS headroom to VDD | at least 0.4 V | 0.935 V | ss_cold | met | CI, 31c1340 |
-| Clock non-overlap gap | 5 to 15 ns | 7.04 to 13.29 ns | ff_hot, ss_cold | met | CI, 31c1340 |
-| Early-phase advance | at least 1 ns | 1.36 ns | ff_hot | met | CI, 31c1340 |
-| PS and PA overlap | at most 0 ns | 0 ns | all | met | CI, 31c1340 |
+| Gain at 20 kHz | -0.25 to 0.25 dB | -0.153 dB | ff_hot | met | extracted |
+| Gain at 250 kHz | -3.35 to -2.65 dB | -3.167 dB | ff_hot | met | extracted |
+| Gain at 500 kHz, at tt | -14 to -11 dB | -12.382 dB | tt | met | extracted |
+| Gain at 500 kHz, every corner | -14 to -11 dB | -12.437 to -12.347 dB | all | met | extracted |
+| Settling time, 0.6 V step into 1 mV | at most 80 ns | 32.92 ns | ss_hot | met | extracted |
+| Tail against a 1 us frozen phase | at most 1 mV | 0.022 mV | ss_hot | met | extracted |
+| Rising slew rate | at least 60 V/us | 67.4 V/us | ss_hot | met | extracted |
+| Falling slew rate | at least 60 V/us | 78.4 V/us | ss_hot | met | extracted |
+| Rising over falling slew rate | 0.8 to 1.25 | 0.860 to 1.019 | all | met | extracted |
+| Same, under mismatch | 0.8 to 1.25 | 0.799 to 1.319, 2 outside | tt | missed, open | extracted |
+| Supply ripple rejection | at least 40 dB | 43.88 dB | ss_cold | met | extracted |
+| Same, under mismatch | at least 40 dB | 54.27 dB | tt sample 6 | met | extracted |
+| Test-bus error | at most 2 mV | 0.075 mV | ff_hot | met | extracted |
+| Shortest clock phase through the bus modes | at least 80 ns | 83.0 ns | ss_cold | met | extracted |
+| Supply current | at most 300 uA | 226.7 uA | tt | met | extracted |
+| Phase margin, each OTA in each phase | at least 60 deg | 67.4 deg | ff_hot | met | extracted |
+| Phase margin, OTA2 after the ADC lets go | at least 60 deg | 68.8 deg | ff_hot | met | extracted |
+| Start-up time | at most 20 us | 1.81 us | ss_cold | met | extracted |
+| Slew test output step | 0.583 to 0.618 V | 0.5970 to 0.5982 V | all | met | extracted |
+| Model against transistors, gain at 250 kHz | at most 0.3 dB | 0.092 dB | ff_hot | met | model and extracted |
+| Controller testbench failures | at most 0 | 0 | | met | RTL in Icarus |
+| Controller outputs unknown after reset | at most 0 | 0 | | met | RTL in Icarus |
+| Controller worst setup slack, slow and fast, 5% derate | at least 0 ns | 57.529 ns | | met | routed, sky130hd |
+| Controller worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.210 ns | | met | routed, sky130hd |
+| Controller routing, antenna and DRC violations | at most 0 | 0 | | met | routed, sky130hd |
+| THD at 0.6 Vpp and 50 kHz (stretch) | at most -55 dB | -59.3 dB | ss_cold | met | extracted |
+| Output noise, an estimate (stretch) | at most 150 uVrms | 228.9 to 340.9 uVrms | all | missed, open | model |
+| Output offset (reported) | none | 9.0 to 19.5 mV | all | measured | extracted |
+| Output offset spread (reported) | none | 9.8 mV sigma | tt | measured | extracted |
+| OTA gain | at least 60 dB | 60.28 dB | ss_hot | met | extracted |
+| OTA Gm | at least 0.7 mS | 1.156 mS | ss_hot | met | extracted |
+| OTA supply rejection at 100 kHz | at least 60 dB | 62.2 dB | ff_hot | met | extracted |
+| OTA current at 0.3 V of input, up and down | at least 200 uA | 320.7 and 390.9 uA | ss_hot | met | extracted |
+| OTA current at 0.1 V of input, up and down | at least 150 uA | 182.3 and 169.9 uA | ss_hot, ss_cold | met | extracted |
+| OTA current at 0.4 V of input, up and down | at least 300 uA | 336.9 and 402.3 uA | ss_hot | met | extracted |
+| OTA current still rising at 0.4 V, up and down | at least 0 uA over the last 50 mV | 0.73 and 4.64 uA | ss_cold, ss_hot | met | extracted |
+| OTA up over down current at 0.1 V and 0.4 V | 0.8 to 1.25 | 0.778 to 1.525 | all | missed, open | extracted |
+| Same, under mismatch | 0.8 to 1.25 | 0.775 to 2.129, 9 of 16 outside | tt | missed, open | extracted |
+| OTA phase margin, switches as resistors | at least 60 deg | 62.4 deg | ff_hot | met | extracted |
+| IBIAS headroom to VDD | at least 0.4 V | 0.935 V | ss_cold | met | schematic |
+| Clock non-overlap gap | 5 to 15 ns | 7.04 to 13.26 ns | ff_hot, ss_cold | met | schematic |
+| Early-phase advance | at least 1 ns | 1.36 ns | ff_hot | met | schematic |
+| PS and PA overlap | at most 0 ns | 0 ns | all | met | schematic |
 
-The settle bench lowers the feedback factor from 0.68 to 0.53 with its 0.6 pF stimulus branch, so its settling and slew figures are conservative. The OTA rows hold one OTA with its output at AG and a DC input, so their currents are static, while the settle bench's slew ratio holds at every corner. The model and the controller's own testbench and reset test are not built yet, so their rows are not measured. The controller's flow rows come from a run outside CI, in the table of the controller flow below.
+Each planted fault was caught in the same run: fault_circuit (a replica's length in the bias generator) by ota_drive_up_small at 78.7 uA, fault_circuit_model (the VCN level device's gate on VBN) by ota_supply_rejection at 47.1 dB, fault_logic (the two test-bus selects swapped) by logic_bench with 1524 failures, and fault_layout (an input finger's gate on the wrong net) by LVS.
+
+The settle bench lowers the feedback factor from 0.68 to 0.53 with its 0.6 pF stimulus branch, so its settling and slew figures are conservative. The OTA rows hold one OTA with its output at AG and a DC input, so their currents are static, while the settle bench's slew ratio holds at every corner. doc/datasheet.md gives the figures as minimum, typical and maximum with the model's curves.
 
 ### Drawn OTA core
 
 | Check | Result | Run |
 |---|---|---|
-| DRC, KLayout and Magic | no errors | CI, 31c1340 |
-| LVS against circuit/ota.spice | match | CI, 31c1340 |
-| Area | 1895 um2 (27.25 by 69.54 um) | CI, 31c1340 |
-| Open-loop gain, extracted | at least 60.28 dB (ss_hot) | CI, 31c1340 |
-| Planted layout fault (an input gate on the wrong net) | caught by LVS | CI, 31c1340 |
+| DRC, KLayout and Magic | no errors | CI, 4716583 |
+| LVS against circuit/ota.spice | match | CI, 4716583 |
+| Area | 1895 um2 (27.25 by 69.54 um) | CI, 4716583 |
+| Open-loop gain, extracted | at least 60.28 dB (ss_hot) | CI, 4716583 |
+| Planted layout fault (an input gate on the wrong net) | caught by LVS | CI, 4716583 |
 
 ![Drawn OTA core](doc/ota_layout.png)
 
@@ -77,9 +87,9 @@ flow/run.sh takes rtl/auctra_ctrl.sv through the kit's OpenROAD flow scripts for
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Worst setup slack, both corners | at least 0 ns | 57.529 ns (slow) | make flow, d784252 |
-| Worst hold slack, both corners | at least 0 ns | 0.210 ns (fast) | make flow, d784252 |
-| Routing, antenna, electrical and DRC violations | at most 0 | 0 | make flow, d784252 |
+| Worst setup slack, both corners | at least 0 ns | 57.529 ns (slow) | CI, 4716583 |
+| Worst hold slack, both corners | at least 0 ns | 0.210 ns (fast) | CI, 4716583 |
+| Routing, antenna, electrical and DRC violations | at most 0 | 0 | CI, 4716583 |
 | Cells, without fill and taps | none | 105 (28 registers, 14 repair buffers, 6 in the clock tree), 1295 um2 | make flow, d784252 |
 | Die | none | 64.27 by 64.27 um, with cells and taps on 40% of the core | make flow, d784252 |
 | CPU time of the whole run | none | 98 s, one thread | make flow, d784252 |
@@ -98,6 +108,10 @@ flow/run.sh takes rtl/auctra_ctrl.sv through the kit's OpenROAD flow scripts for
 | Test-mode controller | rtl/auctra_ctrl.sv | clk rst_n test[1:0] frz1 frz2 sel1 sel2 step |
 
 The clock generator takes VBN for its current-starved delay cells. The network makes its own hold phase for C_H from P2, so C_H (2 pF) loads V2 from about 2 ns after P2 falls, once the ADC has sampled, until P2 rises again. C_L1 is 4.4 pF. The early switches on AG and the summing nodes have no dummies. The unit capacitors of the network are typed out by circuit/gen_scnet.py, which rewrites only the marked section of circuit/scnet.spice. layout/merge.py writes the merged extraction that the benches simulate. Every other line of the circuit files is written by hand.
+
+## Filter model
+
+model/ computes the filter from its unit-capacitor counts and from block simulations at the corner that signoff gives it: the OTA's gain, Gm, input capacitance, output current against input, input-referred supply gain and .noise (model/ota_block.sp), and the switch sizes, wire estimates and MIM constants from the netlist and the kit. Its terms are finite gain, linear and slew-limited settling in each phase, capacitor mismatch, supply coupling through both OTAs and the early switches, kT/C of every branch, and the OTAs' sampled noise. The bench model (`python3 -m model`) runs the blocks and the whole transistor filter at 250 kHz at the same corner, and prints gain_error_db and noise_uvrms, which is an estimate because ngspice has no periodic noise analysis. It writes the magnitude response from 1 kHz to 2.5 MHz, the output noise density and the supply rejection against frequency as tables into its run folder. `make datasheet` runs it at every corner and plots those tables for doc/datasheet.md.
 
 ## Test modes
 
@@ -132,36 +146,43 @@ make typical
 
 `make flow` runs the controller's flow alone, in about a minute and a half.
 
+`make datasheet` plots the datasheet's curves into doc/ from `signoff sim` runs of the model at every corner and of the settle bench at ss_hot and ff_hot, with the transistor points of the last `make check` (or of the values.csv that you name with VALUES, and the run that you name with RUN). `make setup` installs matplotlib for it.
+
 Outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (runs/crossings.toml), and `make picture` renders the layout picture from the GDS.
 
 `make logic` runs the controller's self-checking testbench and its reset test in Icarus, as the logic bench of signoff/auctra.toml does, and prints their figures `failures` and `unknown_outputs`.
 
 ## Run times
 
-The CI run of commit 31c1340 (`time bash .ci/run` in a fresh clone with an empty HOME) took 18 minutes 52 seconds of wall time on eight cores and 134.1 CPU-minutes of user and system time, against the 150 that CI may use. Each ngspice run uses one thread, and the table gives the wall time of each bench's runs from their folders' file times, with eight runs at once.
+The CI run of commit 4716583 (`time bash .ci/run` in a fresh clone with an empty HOME) took 19 minutes 9 seconds of wall time on eight cores and 141.3 CPU-minutes of user and system time, against the 150 that CI may use. Each ngspice run and the flow use one thread, and the table gives the wall time of each bench's runs from their folders' file times, with eight runs at once. The model's runs hold its block simulations and a whole-filter run at 250 kHz each.
 
 | Bench | Runs | Seconds in all | Longest run, s |
 |---|---|---|---|
-| bias | 4 | 5 | 1 |
-| clkgen | 4 | 145 | 38 |
-| corner | 4 | 187 | 49 |
-| offset | 12 | 546 | 48 |
-| ota | 12 | 212 | 20 |
-| passband | 4 | 1066 | 285 |
-| response | 4 | 188 | 49 |
-| ripple | 12 | 3143 | 271 |
-| settle | 12 | 661 | 56 |
-| stability | 4 | 50 | 15 |
-| startup | 4 | 562 | 145 |
-| supply | 1 | 43 | 43 |
-| testbus | 4 | 158 | 41 |
-| thd | 4 | 877 | 237 |
-| ota (drawn core alone) | 4 | 104 | 31 |
+| bias | 4 | 6 | 2 |
+| clkgen | 4 | 89 | 25 |
+| corner | 4 | 184 | 49 |
+| flow | 1 | 89 | 89 |
+| logic | 1 | 1 | 1 |
+| model | 4 | 208 | 56 |
+| offset | 12 | 570 | 50 |
+| ota | 12 | 226 | 23 |
+| passband | 4 | 1069 | 284 |
+| response | 4 | 190 | 49 |
+| ripple | 12 | 3129 | 265 |
+| settle | 12 | 326 | 28 |
+| slewtest | 4 | 391 | 107 |
+| stability | 4 | 40 | 11 |
+| startup | 4 | 560 | 147 |
+| supply | 1 | 42 | 42 |
+| testbus | 4 | 156 | 42 |
+| thd | 4 | 925 | 249 |
+| ota (drawn core alone) | 4 | 105 | 31 |
 
-The 55.5 us passband and ripple runs take up to 285 s each, over the 200 s for 60 us that the plan budgets.
+The 55.5 us passband and ripple runs take up to 284 s each, over the 200 s for 60 us that the plan budgets. The three planted faults of the filter took 38 s.
 
 ## Documents
 
 - doc/design_review.rst: the review table of the plan, with the bench or run that covers each case
 - doc/design_notes.md: each design failure met while building, with its cause and fix
 - doc/crossings.md: the shortest bench of each block at the crossings of the specification's ranges
+- doc/datasheet.md: the datasheet for the designer who integrates the filter

@@ -117,7 +117,7 @@ The sunk current holds near its peak of 380 uA until VG2 has fallen to 130 to 16
 
 ### OTA supply rejection at low supply and high temperature
 
-OTA supply rejection is set by each OTA in its own loop at 100 kHz. The least of the two cases is 62.24 dB at the locked ff_hot (1.9 V) and 58.86 dB at the same transistors at 1.7 V, so the lower supply costs about 3.4 dB. High capacitors give 59.92 dB at 1.7 V. The whole filter's ripple rejection was not run at these crossings, so the effect on the binding row is not known from this run. The miss stands in signoff/pending as crossing_ota_supply_rejection.
+OTA supply rejection is set by each OTA in its own loop at 100 kHz. The least of the two cases is 62.24 dB at the locked ff_hot (1.9 V) and 58.86 dB at the same transistors at 1.7 V, so the lower supply costs about 3.4 dB. High capacitors give 59.92 dB at 1.7 V. The whole filter's ripple rejection, the specification's row, was then run at both crossings outside the target (`signoff sim runs/crossings.toml ripple --corner C --samples 0`, dev runs on commit 4716583) and gave 56.53 dB at ff_hot_low_supply and 55.77 dB at ff_hot_low_supply_passives_high, against 40 dB, so only the OTA's own budget misses there. The miss stands in signoff/pending as crossing_ota_supply_rejection.
 
 ### The static drive ratio at low supply
 
@@ -129,4 +129,4 @@ The least OTA loop margin is 63.1 degrees against 60 degrees at ff_hot_low_suppl
 
 ## Not run
 
-No mismatch sample was run at a crossing. The whole-filter benches (passband, corner, response, ripple, supply, startup, offset and thd) were not run at the crossings. The locked corners tt, ss_hot and ff_hot are not part of the target, and their figures above come from the CI run of commit 31c1340.
+No mismatch sample was run at a crossing. The whole-filter benches (passband, corner, response, supply, startup, offset, thd, slewtest and model) were not run at the crossings, and ripple only at the two crossings above. The locked corners tt, ss_hot and ff_hot are not part of the target, and their figures above come from the CI run of commit 31c1340.

@@ -552,8 +552,21 @@ The CI run of commit 31c1340 took 134.1 CPU-minutes. The model (about 54 s a cor
 | clock-generator bench step cap 1 ns in place of 0.2 ns | clkgen, ff_hot | gap 7.038 ns, advance 1.3630 ns | 7.037 ns, 1.3633 ns | 36 | 20 | yes |
 | same | clkgen, ss_cold | gap 12.735 ns, longest 13.288 ns, advance 2.1037 ns | 12.702, 13.263, 2.1136 ns | 38 | 22 | yes |
 
-The settle bench with both changes was rerun at reltol 1e-5 at ss_hot (dev runs). With the 0.2 ns cap it gave a slew ratio of 0.8649, with the 0.5 ns cap 0.8626, against 0.8644 and 0.8597 at reltol 1e-4, and the settling time 32.945 and 32.927 ns. The slew ratio moves by 0.005 against a tenth of its margin at ss_hot, 0.0064, the largest move of the adopted changes.
+The settle bench with both changes was rerun at reltol 1e-5 at ss_hot (dev runs). With the 0.2 ns cap it gave a slew ratio of 0.8649, with the 0.5 ns cap 0.8626, against 0.8644 and 0.8597 at reltol 1e-4, and the settling time 32.945 and 32.927 ns. The slew ratio moves by 0.005 against a tenth of its margin at ss_hot, 0.0064, the largest move of the adopted changes. With these two changes, the CI run of commit 4716583, which holds the model, the slew test, the flow, the logic bench and the three planted faults of the filter, took 141.3 CPU-minutes and 19 minutes of wall time on eight cores.
 
 ## A model run hung in the controller's co-simulation
 
 In the first CI run with the model (commit 8d97abb) the model's whole-filter run at tt stopped at its first time step, with ngspice and its Icarus thread both waiting and no CPU time spent, while the other benches ran on. The deck loaded build/ctrl.vvp by its path, which other runs were loading at the same time, where signoff links the file into each plain deck's run folder under a name of that run's own. The model now does the same. The cause inside the co-simulation was not found, and that CI run was stopped by hand after 30 minutes.
+
+## The noise estimate against the stretch row
+
+The model's output noise estimate is 229 to 341 uVrms over the corners (CI run of 4716583), against the stretch row's 150 uVrms. At tt the OTAs give 262 uVrms of it and kT/C 103 uVrms. Three attempts were evaluated with the model's equations on the tt block simulations of the model bench (dev, commit 4716583), scaling every network capacitor and, where stated, the OTAs' currents. The sampled OTA noise was scaled with each OTA's load, since its noise bandwidth is beta Gm / C_eff and its density goes as 1/Gm.
+
+| Attempt | Noise estimate, uVrms | kT/C, uVrms | Cost |
+|---|---|---|---|
+| as built | 281 | 103 | |
+| every network capacitor doubled, same OTA | 245 | 73 | integrator 1's settling error rises from 3e-7 to 5e-4, and the settle bench's slews halve below 60 V/us |
+| capacitors and OTA currents doubled | 245 | 73 | about twice the OTAs' 108 uA each, so the supply current passes 300 uA |
+| capacitors and OTA currents four times | 209 | 52 | about four times the OTAs' current |
+
+The estimate hardly falls because OTA2's sampled noise dominates, and its noise bandwidth is set by the fixed 2 pF ADC load rather than by the network. Reaching 150 uVrms needs an OTA whose noise is about four times lower in power for the same Gm, or a larger load on VOUT with the current to slew it, and either breaks the supply-current row. The row stays unmet on the open list with its best figure, 229 uVrms at ss_cold.
