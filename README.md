@@ -17,53 +17,53 @@ Integrator 1 integrates in P1 and integrator 2 in P2, and the ADC samples VOUT a
 
 ## Results
 
-Every figure below comes from the CI run of commit 4716583 (`make check`, which runs `signoff run signoff/auctra.toml` and `signoff run signoff/ota.toml`) over the corners tt, ss_hot, ss_cold and ff_hot, and eight mismatch samples at tt where a row asks for them. Both OTAs are the extraction of the drawn core (Magic, capacitance only, fingers merged), so every figure that passes through the OTA is extracted. The bias generator, clock generator, switch network and test-bus mux are schematics with junction areas and estimated wire loads. The model's figures come from the model at each corner, fed by its own block simulations of the extracted OTA. The filter's run ended SIGNOFF OPEN, with every row that misses on the open list, signoff/pending, and the drawn OTA's run ended SIGNOFF PASS.
+Every figure below comes from the CI run of commit 4716583 (`make check`, which runs `signoff run signoff/auctra.toml` and `signoff run signoff/ota.toml`) over the corners tt, ss_hot, ss_cold and ff_hot, and eight mismatch samples at tt where a row asks for them. Both OTAs are the extraction of the drawn core (Magic, capacitance only, fingers merged), so every figure that passes through the OTA is extracted. The bias generator, clock generator, switch network and test-bus mux are schematics with junction areas and estimated wire loads. The model's figures come from the model at each corner, fed by its own block simulations of the extracted OTA. The filter's run ended SIGNOFF OPEN, with every row that misses on the open list, signoff/pending, and the drawn OTA's run ended SIGNOFF PASS. The CI run of commit 94692bd, which changed only documents and the run-time script, gave the same values.csv to the last digit.
 
-| Row | Limit | Worst figure | Where | Status | Source |
-|---|---|---|---|---|---|
-| Gain at 20 kHz | -0.25 to 0.25 dB | -0.153 dB | ff_hot | met | extracted |
-| Gain at 250 kHz | -3.35 to -2.65 dB | -3.167 dB | ff_hot | met | extracted |
-| Gain at 500 kHz, at tt | -14 to -11 dB | -12.382 dB | tt | met | extracted |
-| Gain at 500 kHz, every corner | -14 to -11 dB | -12.437 to -12.347 dB | all | met | extracted |
-| Settling time, 0.6 V step into 1 mV | at most 80 ns | 32.92 ns | ss_hot | met | extracted |
-| Tail against a 1 us frozen phase | at most 1 mV | 0.022 mV | ss_hot | met | extracted |
-| Rising slew rate | at least 60 V/us | 67.4 V/us | ss_hot | met | extracted |
-| Falling slew rate | at least 60 V/us | 78.4 V/us | ss_hot | met | extracted |
-| Rising over falling slew rate | 0.8 to 1.25 | 0.860 to 1.019 | all | met | extracted |
-| Same, under mismatch | 0.8 to 1.25 | 0.799 to 1.319, 2 outside | tt | missed, open | extracted |
-| Supply ripple rejection | at least 40 dB | 43.88 dB | ss_cold | met | extracted |
-| Same, under mismatch | at least 40 dB | 54.27 dB | tt sample 6 | met | extracted |
-| Test-bus error | at most 2 mV | 0.075 mV | ff_hot | met | extracted |
-| Shortest clock phase through the bus modes | at least 80 ns | 83.0 ns | ss_cold | met | extracted |
-| Supply current | at most 300 uA | 226.7 uA | tt | met | extracted |
-| Phase margin, each OTA in each phase | at least 60 deg | 67.4 deg | ff_hot | met | extracted |
-| Phase margin, OTA2 after the ADC lets go | at least 60 deg | 68.8 deg | ff_hot | met | extracted |
-| Start-up time | at most 20 us | 1.81 us | ss_cold | met | extracted |
-| Slew test output step | 0.583 to 0.618 V | 0.5970 to 0.5982 V | all | met | extracted |
-| Model against transistors, gain at 250 kHz | at most 0.3 dB | 0.092 dB | ff_hot | met | model and extracted |
-| Controller testbench failures | at most 0 | 0 | | met | RTL in Icarus |
-| Controller outputs unknown after reset | at most 0 | 0 | | met | RTL in Icarus |
-| Controller worst setup slack, slow and fast, 5% derate | at least 0 ns | 57.529 ns | | met | routed, sky130hd |
-| Controller worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.210 ns | | met | routed, sky130hd |
-| Controller routing, antenna and DRC violations | at most 0 | 0 | | met | routed, sky130hd |
-| THD at 0.6 Vpp and 50 kHz (stretch) | at most -55 dB | -59.3 dB | ss_cold | met | extracted |
-| Output noise, an estimate (stretch) | at most 150 uVrms | 228.9 to 340.9 uVrms | all | missed, open | model |
-| Output offset (reported) | none | 9.0 to 19.5 mV | all | measured | extracted |
-| Output offset spread (reported) | none | 9.8 mV sigma | tt | measured | extracted |
-| OTA gain | at least 60 dB | 60.28 dB | ss_hot | met | extracted |
-| OTA Gm | at least 0.7 mS | 1.156 mS | ss_hot | met | extracted |
-| OTA supply rejection at 100 kHz | at least 60 dB | 62.2 dB | ff_hot | met | extracted |
-| OTA current at 0.3 V of input, up and down | at least 200 uA | 320.7 and 390.9 uA | ss_hot | met | extracted |
-| OTA current at 0.1 V of input, up and down | at least 150 uA | 182.3 and 169.9 uA | ss_hot, ss_cold | met | extracted |
-| OTA current at 0.4 V of input, up and down | at least 300 uA | 336.9 and 402.3 uA | ss_hot | met | extracted |
-| OTA current still rising at 0.4 V, up and down | at least 0 uA over the last 50 mV | 0.73 and 4.64 uA | ss_cold, ss_hot | met | extracted |
-| OTA up over down current at 0.1 V and 0.4 V | 0.8 to 1.25 | 0.778 to 1.525 | all | missed, open | extracted |
-| Same, under mismatch | 0.8 to 1.25 | 0.775 to 2.129, 9 of 16 outside | tt | missed, open | extracted |
-| OTA phase margin, switches as resistors | at least 60 deg | 62.4 deg | ff_hot | met | extracted |
-| IBIAS headroom to VDD | at least 0.4 V | 0.935 V | ss_cold | met | schematic |
-| Clock non-overlap gap | 5 to 15 ns | 7.04 to 13.26 ns | ff_hot, ss_cold | met | schematic |
-| Early-phase advance | at least 1 ns | 1.36 ns | ff_hot | met | schematic |
-| PS and PA overlap | at most 0 ns | 0 ns | all | met | schematic |
+| Row | Limit | Worst figure | Where | Status | Source | Run |
+|---|---|---|---|---|---|---|
+| Gain at 20 kHz | -0.25 to 0.25 dB | -0.153 dB | ff_hot | met | extracted | CI, 4716583 |
+| Gain at 250 kHz | -3.35 to -2.65 dB | -3.167 dB | ff_hot | met | extracted | CI, 4716583 |
+| Gain at 500 kHz, at tt | -14 to -11 dB | -12.382 dB | tt | met | extracted | CI, 4716583 |
+| Gain at 500 kHz, every corner | -14 to -11 dB | -12.437 to -12.347 dB | all | met | extracted | CI, 4716583 |
+| Settling time, 0.6 V step into 1 mV | at most 80 ns | 32.92 ns | ss_hot | met | extracted | CI, 4716583 |
+| Tail against a 1 us frozen phase | at most 1 mV | 0.022 mV | ss_hot | met | extracted | CI, 4716583 |
+| Rising slew rate | at least 60 V/us | 67.4 V/us | ss_hot | met | extracted | CI, 4716583 |
+| Falling slew rate | at least 60 V/us | 78.4 V/us | ss_hot | met | extracted | CI, 4716583 |
+| Rising over falling slew rate | 0.8 to 1.25 | 0.860 to 1.019 | all | met | extracted | CI, 4716583 |
+| Same, under mismatch | 0.8 to 1.25 | 0.799 to 1.319, 2 outside | tt | missed, open | extracted | CI, 4716583 |
+| Supply ripple rejection | at least 40 dB | 43.88 dB | ss_cold | met | extracted | CI, 4716583 |
+| Same, under mismatch | at least 40 dB | 54.27 dB | tt sample 6 | met | extracted | CI, 4716583 |
+| Test-bus error | at most 2 mV | 0.075 mV | ff_hot | met | extracted | CI, 4716583 |
+| Shortest clock phase through the bus modes | at least 80 ns | 83.0 ns | ss_cold | met | extracted | CI, 4716583 |
+| Supply current | at most 300 uA | 226.7 uA | tt | met | extracted | CI, 4716583 |
+| Phase margin, each OTA in each phase | at least 60 deg | 67.4 deg | ff_hot | met | extracted | CI, 4716583 |
+| Phase margin, OTA2 after the ADC lets go | at least 60 deg | 68.8 deg | ff_hot | met | extracted | CI, 4716583 |
+| Start-up time | at most 20 us | 1.81 us | ss_cold | met | extracted | CI, 4716583 |
+| Slew test output step | 0.583 to 0.618 V | 0.5970 to 0.5982 V | all | met | extracted | CI, 4716583 |
+| Model against transistors, gain at 250 kHz | at most 0.3 dB | 0.092 dB | ff_hot | met | model and extracted | CI, 4716583 |
+| Controller testbench failures | at most 0 | 0 | | met | RTL in Icarus | CI, 4716583 |
+| Controller outputs unknown after reset | at most 0 | 0 | | met | RTL in Icarus | CI, 4716583 |
+| Controller worst setup slack, slow and fast, 5% derate | at least 0 ns | 57.529 ns | | met | routed, sky130hd | CI, 4716583 |
+| Controller worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.210 ns | | met | routed, sky130hd | CI, 4716583 |
+| Controller routing, antenna and DRC violations | at most 0 | 0 | | met | routed, sky130hd | CI, 4716583 |
+| THD at 0.6 Vpp and 50 kHz (stretch) | at most -55 dB | -59.3 dB | ss_cold | met | extracted | CI, 4716583 |
+| Output noise, an estimate (stretch) | at most 150 uVrms | 228.9 to 340.9 uVrms | all | missed, open | model | CI, 4716583 |
+| Output offset (reported) | none | 9.0 to 19.5 mV | all | measured | extracted | CI, 4716583 |
+| Output offset spread (reported) | none | 9.8 mV sigma | tt | measured | extracted | CI, 4716583 |
+| OTA gain | at least 60 dB | 60.28 dB | ss_hot | met | extracted | CI, 4716583 |
+| OTA Gm | at least 0.7 mS | 1.156 mS | ss_hot | met | extracted | CI, 4716583 |
+| OTA supply rejection at 100 kHz | at least 60 dB | 62.2 dB | ff_hot | met | extracted | CI, 4716583 |
+| OTA current at 0.3 V of input, up and down | at least 200 uA | 320.7 and 390.9 uA | ss_hot | met | extracted | CI, 4716583 |
+| OTA current at 0.1 V of input, up and down | at least 150 uA | 182.3 and 169.9 uA | ss_hot, ss_cold | met | extracted | CI, 4716583 |
+| OTA current at 0.4 V of input, up and down | at least 300 uA | 336.9 and 402.3 uA | ss_hot | met | extracted | CI, 4716583 |
+| OTA current still rising at 0.4 V, up and down | at least 0 uA over the last 50 mV | 0.73 and 4.64 uA | ss_cold, ss_hot | met | extracted | CI, 4716583 |
+| OTA up over down current at 0.1 V and 0.4 V | 0.8 to 1.25 | 0.778 to 1.525 | all | missed, open | extracted | CI, 4716583 |
+| Same, under mismatch | 0.8 to 1.25 | 0.775 to 2.129, 9 of 16 outside | tt | missed, open | extracted | CI, 4716583 |
+| OTA phase margin, switches as resistors | at least 60 deg | 62.4 deg | ff_hot | met | extracted | CI, 4716583 |
+| IBIAS headroom to VDD | at least 0.4 V | 0.935 V | ss_cold | met | schematic | CI, 4716583 |
+| Clock non-overlap gap | 5 to 15 ns | 7.04 to 13.26 ns | ff_hot, ss_cold | met | schematic | CI, 4716583 |
+| Early-phase advance | at least 1 ns | 1.36 ns | ff_hot | met | schematic | CI, 4716583 |
+| PS and PA overlap | at most 0 ns | 0 ns | all | met | schematic | CI, 4716583 |
 
 Each planted fault was caught in the same run: fault_circuit (a replica's length in the bias generator) by ota_drive_up_small at 78.7 uA, fault_circuit_model (the VCN level device's gate on VBN) by ota_supply_rejection at 47.1 dB, fault_logic (the two test-bus selects swapped) by logic_bench with 1524 failures, and fault_layout (an input finger's gate on the wrong net) by LVS.
 

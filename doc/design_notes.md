@@ -570,3 +570,19 @@ The model's output noise estimate is 229 to 341 uVrms over the corners (CI run o
 | capacitors and OTA currents four times | 209 | 52 | about four times the OTAs' current |
 
 The estimate hardly falls because OTA2's sampled noise dominates, and its noise bandwidth is set by the fixed 2 pF ADC load rather than by the network. Reaching 150 uVrms needs an OTA whose noise is about four times lower in power for the same Gm, or a larger load on VOUT with the current to slew it, and either breaks the supply-current row. The row stays unmet on the open list with its best figure, 229 uVrms at ss_cold.
+
+## The model's OTA deck spent a minute in gmin stepping
+
+The first OTA deck of the model swept the drive input with a DC sweep in 10 mV steps. Every one of its 81 points failed plain Newton iteration and fell back to gmin stepping, so the deck took 60 s of CPU time at tt, 58 s of it in the sweep (dev runs of the deck alone). A slow transient ramp of the same input, 10 mV in 100 ns, gave the same currents (483.74 against 483.74 uA at -0.4 V of input, -587.55 against -587.55 uA at +0.4 V) in 1.7 s, and the deck now takes 5.3 s.
+
+## .noise ran and kept no plot
+
+The same deck first named the AG source, which had no AC value, as the input of each .noise analysis. ngspice ran the analysis and left no plot, so the spectra were never written and the model stopped on a missing table. The AG source now carries `ac 0`. The noise plots also take the next free numbers of all plots (noise4 and noise5 after four AC and transient plots), so the deck reads each spectrum with `setplot previous`.
+
+## The first noise model counted the OTAs' noise twice over
+
+The first model added each OTA's sampled output noise to its integrator's held value, as if the integrator kept it, which made the noise a random walk that the loop only just closed: 392 uVrms at tt. The OTA's noise is an error at its summing node, like an offset. The charge it leaves on the input capacitors is integrated, while its direct part is seen only in the sample that it falls in. The model now writes each integrator's held charge as its state and enters both OTAs' errors, sampled at the end of each phase, as inputs, and it gives 281 uVrms at tt. The same system gives gains of 2.09 and 1.09 at 100 kHz from OTA1's and OTA2's input errors to VOUT, against the architecture's 2.1 and 1.15.
+
+## The controller's flow met two tool traps
+
+The kit's KLayout DRC deck for sky130hd asks for four threads itself, more than a CI machine may give, so flow/run.sh runs a copy with one thread and stops if that line ever changes. OpenSTA's fanout check (`sta::max_fanout_violation_count`) crashed this OpenROAD with signal 11. The kit's Liberty sets no fanout limit, so flow/report.tcl counts only the slew and capacitance violations with the routing, antenna and DRC ones.
