@@ -9,10 +9,10 @@ BENCH ?= response
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 CROSSING_CONFIG := runs/crossings.toml
-CROSSINGS := ss_cold ff_hot_low_supply ss_hot_passives_low ss_cold_passives_low ff_hot_passives_high ff_hot_low_supply_passives_high
-CROSSING_BENCHES := settle clkgen testbus stability ota bias
+CROSSINGS := $(foreach process,ss ff,$(foreach supply,1v7 1v9,$(foreach temp,cold hot,$(foreach passives,low high,$(process)_$(supply)_$(temp)_$(passives)))))
+CROSSING_BENCHES := testbus clkgen stability bias
 
-.PHONY: all setup build test logic layout picture typical sim crossings flow datasheet check clean
+.PHONY: all setup build test logic layout picture typical sim crossings noise sensitivity flow datasheet check clean
 
 all: build
 
@@ -68,7 +68,8 @@ typical: build
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Run each block's shortest bench at the crossing corners
+# Run the other blocks' short benches at the crossings
+# CI runs settle and ota at the crossings through signoff/crossings.toml, so they are left out here.
 # Each bench takes its corners one after another, because two runs of one bench share a run folder.
 crossings: build layout
 	@rm -rf build/crossings
@@ -105,3 +106,16 @@ check: build test layout
 
 clean:
 	rm -rf build
+
+# List the OTA's output noise by device, at tt in OTA2's network (CIRCUIT names another circuit folder)
+noise:
+	$(PYTHON) scripts/ota_noise.py $(if $(CIRCUIT),--circuit $(CIRCUIT))
+
+# Tabulate the ratios against one sigma of each OTA and replica threshold
+# CIRCUIT names another circuit folder, RUNS the runs at once, BENCHES the benches to run (settle,drive),
+# MERGE an earlier changes.csv of the same circuit for the benches left out, OUT the output folder,
+# and NOTE a sentence for the tables' introduction.
+sensitivity:
+	$(PYTHON) scripts/sensitivity.py $(if $(CIRCUIT),--circuit $(CIRCUIT)) $(if $(RUNS),--jobs $(RUNS)) \
+		$(if $(BENCHES),--benches $(BENCHES)) $(if $(MERGE),--merge $(MERGE)) $(if $(OUT),--out $(OUT)) \
+		$(if $(NOTE),--note "$(NOTE)")

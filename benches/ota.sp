@@ -1,4 +1,4 @@
-* OTA loop, gain and slew testbench
+* OTA loop and gain testbench
 
 * Supply, analog ground and bias current
 .include benches/lib/ibias.sp
@@ -115,15 +115,6 @@ Rs5b m5a ag 1k
 Rs5c out5 n5c 1k
 Xhold5 n5c 0 cap20
 
-* Case 5 without the hold load, for the design notes
-Xota6 ag inn6 out6 vbn vbp vcn vcp vntri vptri vdd 0 ota
-Vinject6 inn6 sum6 dc 0 ac 0
-Rdc6 out6 inn6 1T
-Xcb6 sum6 out6 cap9
-Rs6a out6 n6a 1k
-Xc6a n6a m6a cap5
-Rs6b m6a ag 1k
-
 * Transconductance and quiescent current, output held at AG
 Viq vdd vddq dc 0
 Xotag ag inng outg vbn vbp vcn vcp vntri vptri vddq 0 ota
@@ -131,10 +122,12 @@ Vgm inng ag dc 0 ac 0
 Vheldg outg heldg dc 0
 Vheldgs heldg 0 dc 0.9
 
-* Drive current against a DC input, output held at AG
-Xotadrive ag inndrive outdrive vbn vbp vcn vcp vntri vptri vdd 0 ota
-Vdrive inndrive ag dc 0
-Vhelddrive outdrive 0 dc 0.9
+* Start the operating point with every loop at AG
+* The five loops close through 1 TOhm around a gain of 60 dB or more, and
+* gmin and source stepping can fail to find their point, after which ngspice's
+* transient operating point crawls for many minutes.
+.nodeset v(out1)=0.9 v(inn1)=0.9 v(out2)=0.9 v(inn2)=0.9 v(out3)=0.9 v(inn3)=0.9
+.nodeset v(out4)=0.9 v(inn4)=0.9 v(out5)=0.9 v(inn5)=0.9
 
 .control
 set num_threads=1
@@ -144,33 +137,6 @@ op
 let iq = i(viq)*1e6
 echo "iq_ua = $&iq"
 
-echo "ota: drive current from -0.4 V to 0.4 V of input"
-* Sweep INN in 50 mV steps, so index 0 is -0.4 V, 8 is 0 and 16 is 0.4 V.
-* A falling INN makes the OTA source current, which enters Vhelddrive.
-dc vdrive -0.4 0.4 0.05
-let drive = i(vhelddrive)*1e6
-let upsmall = drive[6]
-let uplarge = drive[0]
-let uprise = drive[0] - drive[1]
-let downsmall = -drive[10]
-let downlarge = -drive[16]
-let downrise = drive[15] - drive[16]
-let slewup = drive[2]
-let slewdown = -drive[14]
-let ratiosmall = upsmall/downsmall
-let ratiolarge = uplarge/downlarge
-let slewratio = slewup/slewdown
-echo "drive_up_small_ua = $&upsmall"
-echo "drive_down_small_ua = $&downsmall"
-echo "drive_up_large_ua = $&uplarge"
-echo "drive_down_large_ua = $&downlarge"
-echo "drive_up_rise_ua = $&uprise"
-echo "drive_down_rise_ua = $&downrise"
-echo "drive_ratio = $&ratiosmall"
-echo "drive_ratio = $&ratiolarge"
-echo "slew_up_ua = $&slewup"
-echo "slew_down_ua = $&slewdown"
-echo "slew_ratio = $&slewratio"
 
 echo "ota: loop gain of the five cases"
 alter vinject1 acmag = 1
@@ -178,7 +144,6 @@ alter vinject2 acmag = 1
 alter vinject3 acmag = 1
 alter vinject4 acmag = 1
 alter vinject5 acmag = 1
-alter vinject6 acmag = 1
 alter vgm acmag = 1
 ac dec 40 1 3G
 
@@ -188,7 +153,7 @@ let n = length(f)
 * Find each loop's first downward 0 dB crossing, interpolated in log frequency
 * Results are kept in vectors with no printed name, because every printed
 * 'name = number' line is read as a figure.
-foreach k 1 2 3 4 5 6
+foreach k 1 2 3 4 5
   let loop = -v(sum$k)/v(inn$k)
   let loopdb = db(loop)
   let loopph = 180/pi*cph(loop)
@@ -216,12 +181,8 @@ foreach k 1 2 3 4 5 6
   if found = 0
     let margin = 0
   end
-  if $k = 6
-    echo "pm_nohold_deg = $&margin"
-  else
-    echo "pm_deg = $&margin"
-    echo "crossover_mhz = $&fcrossmhz"
-  end
+  echo "pm_deg = $&margin"
+  echo "crossover_mhz = $&fcrossmhz"
 end
 
 * Read the open-loop gain at 1 Hz, where the 1 TOhm path no longer matters
@@ -246,7 +207,6 @@ alter vinject2 acmag = 0
 alter vinject3 acmag = 0
 alter vinject4 acmag = 0
 alter vinject5 acmag = 0
-alter vinject6 acmag = 0
 alter vgm acmag = 0
 alter vsupply acmag = 1
 ac dec 10 10k 1meg

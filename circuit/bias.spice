@@ -23,28 +23,33 @@ XMN6 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 * lvt device in triode sets that level and follows the tail's rise with
 * temperature, where a copy of the input device would fall.
 XMP2 VCN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5 uA, one cascode finger's share of I0
-XMN2C VCN VCN N2 VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ one finger of M2A
-XMN2A N2 VCN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ puts the pair drains 0.16 to 0.26 V over the tail
+XMN2C VCN VCN N2 VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ one finger of M2A at its current
+XMN2A N2 VCN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ puts the pair drains about 0.36 V over the tail, headroom for a sinking input device
 
-* Make VCP from a replica of the down-path mirror stack
+* Make VCP for the follower cascodes
 XMN3 N3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
 XMN3C VCP VCN N3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
 XMP3C VCP VCP S3R VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMP3A S3R VCP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow, puts M4AN well into saturation
 
-* Make VPTRI from one finger of the pull-up nonlinear mirror
-* The replica carries one finger's share of M4A's quiescent current, so M4A
-* sits at the replica's edge of saturation at every corner.
-XMN4 N4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5 uA
-XMN4C VPTRI VCN N4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode
-XMP4C VPTRI VPTRI S4R VDD sky130_fd_pr__pfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger of M4C
-XMP4A S4R VPTRI VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.2 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ one finger of M4A
+* Make VPTRI from six fingers of the nonlinear mirrors
+* Both mirrors rest at I0 plus the 3.75 uA floor, 0.729 uA a finger, and the
+* replica carries six fingers' share, so M4A and M4AN sit at the replica's
+* edge of saturation at every corner. A replica error moves both mirrors alike.
+XMN4 N4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ 4.375 uA, six fingers' share
+XMN4C VPTRI VCN N4 VSS sky130_fd_pr__nfet_01v8 w=1.75 l=0.5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ cascode
+XMP4C VPTRI VPTRI S4R VDD sky130_fd_pr__pfet_01v8 w=42 l=0.25 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ six fingers of M4C
+XMP4A S4R VPTRI VDD VDD sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ six fingers of M4A
 
-* Make VNTRI from one finger of the pull-down nonlinear mirror
+* Make VNTRI, the triode limit of both nonlinear mirrors
+* One finger of the mirror-gate clamp sits on a long lvt device in triode, as
+* in the VCN replica, so the clamp holds each mirror gate near the tail level
+* plus the triode device's drop, which limits how deep M4A and M4AN go into
+* triode.
 XMP5 N5 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5 uA
 XMP5C VNTRI VCP N5 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode
-XMN5C VNTRI VNTRI S5R VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one finger of M3C
-XMN5A S5R VNTRI VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one finger of M3A
+XMN5C VNTRI VNTRI S5R VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ one finger of MD
+XMN5A S5R VNTRI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets the clamp just above the pull-down floor
 
 * Decouple each line to its own rail
 XCBP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF

@@ -1,7 +1,7 @@
 Auctra design review
 ====================
 
-The plan was reviewed before design work by readers who had taken no part in it and who worked concrete cases through it by hand. Each finding below was checked against the plan's own equations, and the plan was changed without easing any limit of the specification. A second reading of the plan, also by hand and without simulation, gave cases 12 and 13. Cases 14 to 20 come from a reading of the filter as first built, on the schematic at every corner, by a reviewer who had no part in it, and each was checked by rerunning the bench named. The last column names the bench or run that covers each case, and every figure in the fixes comes from the CI run of commit 4716583 unless a design note is named.
+The plan was reviewed before design work by readers who had taken no part in it and who worked concrete cases through it by hand. Each finding below was checked against the plan's own equations, and the plan was changed without easing any limit of the specification. A second reading of the plan, also by hand and without simulation, gave cases 12 and 13. Cases 14 to 20 come from a reading of the filter as first built, on the schematic at every corner, by a reviewer who had no part in it, and each was checked by rerunning the bench named. Cases 21 to 25 come from a reading of the finished build, with the OTA drawn and extracted, against the specification, the reference OTA paper and the plan. The last column names the bench or run that covers each case, and every figure in the fixes comes from the CI run of commit 4716583 unless a design note is named.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,28 @@ The plan was reviewed before design work by readers who had taken no part in it 
      - minor
      - The bus is read 2 us after its select rises, against the node's value just before the select, with the select fully high and the freeze still on. The header gives I0 as 10 uA.
      - testbus bench, row bus_error; measurement tests
+   * - 21
+     - The sourced current passes one PMOS nonlinear mirror, while the sunk current passes a linear PMOS mirror of gain 2 and then an NMOS nonlinear mirror of gain 1.375 chosen on the extracted core, so the two slews are different functions of the input. The static drive ratio is 1.53 at tt and 0.1 V of input, and under mismatch the settle ratio spans 0.80 to 1.32 and the static ratio 0.78 to 2.13.
+     - critical
+     - Both output currents pass one PMOS nonlinear mirror design, M4A with M4C and three copies of M4A on the pull-up side and a device-for-device copy on the pull-down side, both cascoded from VPTRI. Each side recycles the other side's B device, and the pull-down current reaches the output through a unity NMOS mirror of two equal self-cascoded stacks, so the sourced current is 3 N(I_M1A) - I_M1BN and the sunk current 3 N(I_M1AN) - I_M1B. Clamp devices hold both mirror gates above VNTRI less one clamp Vgs, because with INP held a large input pulls the pull-up gate down with X while the pull-down gate stops just over Y. Under mismatch the settle ratio now spans 1.196 to 1.239. The settle bench's falling step reaches the summing node 15 percent weaker than the rising step, through the native summing switch, so the ratio sits near 1.2 (design notes, the slews made symmetric by construction).
+     - settle bench, rows slew_ratio and slew_ratio_mismatch; drive bench, rows ota_drive_ratio and ota_drive_ratio_mismatch; the crossings configuration; the sensitivity tables in the design notes
+   * - 22
+     - The boost is set by the smallest devices in the core: 0.8 by 0.2 um mirror fingers, single-finger replicas for VPTRI and VNTRI, and a pull-down linear mirror of 0.8 by 0.2 um fingers. One finger's threshold mismatch against its mirror moves the edge of saturation.
+     - major
+     - The mirrors are twelve fingers of 0.8 by 0.25 um with cascodes of twelve 7 um fingers, and the VPTRI replica is six fingers of each at the mirrors' current per finger. A replica error now moves both mirrors alike. The sensitivity table on the adopted circuit shows no device moving the settle ratio by more than 0.016 for one sigma, against 0.25 for the VCN replica's source before.
+     - sensitivity tables in the design notes; row slew_ratio_mismatch; layout
+   * - 23
+     - The slews hold only at the locked corners. At the 16 crossings of the specification's ranges the settle ratio missed at 6, up to 3.16 at ff and -40 C, where the falling slew also fell to 37.2 V/us.
+     - critical
+     - The settle, ota and drive benches run in CI at all 16 crossings, in a configuration of the project's own with the settle and OTA rows at each. Each crossing that still misses stands on the open list with its figure. The ratio at ff and -40 C fell from 3.16 to about 1.3.
+     - the crossings configuration in CI; the ff temperature table in the design notes
+   * - 24
+     - layout/ota.py places its rows by a sideways search, orders every shared channel by a permutation search and packs tracks, so a resize reroutes the whole core and no one can read a net's route from the source.
+     - major
+     - Not repaired here. The device table follows the new circuit and the drawn core passes its DRC, LVS and rows. Rewriting the script as hand tables of rows, finger orders, positions and tracks is the next piece of work.
+     - the drawn OTA's configuration (DRC, LVS, extraction, ota_loop_margin)
+   * - 25
+     - The output noise estimate is 229 to 341 uVrms against the stretch row's 150 uVrms, and no table says which devices contribute.
+     - minor (stretch row)
+     - A table of OTA2's output noise by device, from .noise in its integrating network, is kept in the design notes for the previous and the adopted OTA. The input and follower devices give about half the power in both. The model's estimate at tt rose 2 percent, from 281.4 to 287.7 uVrms, because the floor sources that hold the mirror inputs' pole high add their own noise. The stretch row stays open.
+     - model bench, stretch row noise; noise tables in the design notes

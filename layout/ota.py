@@ -15,32 +15,36 @@ DEVICES = [
     ("M1BN", "nfet_01v8_lvt", "D1BN", "INN", "Y", 10, 0.5, 2, "input"),
     ("M1C", "nfet_01v8_lvt", "DY", "INP", "Y", 10, 0.5, 2, "input"),
     ("M1CN", "nfet_01v8_lvt", "DX", "INN", "X", 10, 0.5, 2, "input"),
-    ("M8", "nfet_01v8", "Y", "DY", "VSS", 4, 0.5, 2, "shunt"),
-    ("M8N", "nfet_01v8", "X", "DX", "VSS", 4, 0.5, 2, "shunt"),
-    ("MK", "nfet_01v8", "NK", "VBN", "VSS", 2.5, 1, 1, "up_floor"),
-    ("MKC", "nfet_01v8", "G4", "VCN", "NK", 2.5, 0.5, 1, "up_floor"),
-    ("M2A", "nfet_01v8_lvt", "G4", "VCN", "D1A", 10, 0.5, 4, "up_pair_cascode"),
-    ("M2BN", "nfet_01v8_lvt", "FU", "VCN", "D1BN", 10, 0.5, 4, "up_pair_cascode"),
-    ("M2B", "nfet_01v8_lvt", "FB", "VCN", "D1B", 10, 0.5, 4, "down_pair_cascode"),
-    ("M2AN", "nfet_01v8_lvt", "G4N", "VCN", "D1AN", 10, 0.5, 4, "down_pair_cascode"),
-    ("MKCN", "nfet_01v8", "G4N", "VCN", "NKN", 1, 0.5, 1, "down_floor"),
-    ("MKN", "nfet_01v8", "NKN", "VBN", "VSS", 1, 1, 1, "down_floor"),
-    ("M4A", "pfet_01v8", "S4", "G4", "VDD", 4.8, 0.2, 6, "pull_up"),
-    ("M4B1", "pfet_01v8", "FU", "G4", "VDD", 4.8, 0.2, 6, "pull_up"),
-    ("M4B2", "pfet_01v8", "FU", "G4", "VDD", 4.8, 0.2, 6, "pull_up"),
-    ("M4AN", "pfet_01v8", "S4N", "G4N", "VDD", 4, 0.2, 5, "down_path"),
-    ("M4BN1", "pfet_01v8", "FB", "G4N", "VDD", 4, 0.2, 5, "down_path"),
-    ("M4BN2", "pfet_01v8", "FB", "G4N", "VDD", 4, 0.2, 5, "down_path"),
-    ("M6", "pfet_01v8_lvt", "OUT", "G4", "FU", 14, 0.7, 2, "output_cascode_p"),
-    ("M4C", "pfet_01v8", "G4", "VPTRI", "S4", 48, 0.2, 6, "pull_up_cascode"),
-    ("M4CN", "pfet_01v8", "G4N", "VCP", "S4N", 40, 0.2, 5, "down_path_cascode"),
-    ("M7", "pfet_01v8_lvt", "G3", "G4N", "FB", 12, 0.35, 2, "down_cascode"),
-    ("M5", "nfet_01v8_lvt", "OUT", "G3", "FN", 16, 0.5, 4, "output_cascode_n"),
-    ("M3A", "nfet_01v8", "S3", "G3", "VSS", 4, 0.5, 8, "pull_down"),
-    ("M3B", "nfet_01v8", "FN", "G3", "VSS", 5.5, 0.5, 11, "pull_down"),
-    ("M3C", "nfet_01v8", "G3", "VNTRI", "S3", 96, 0.5, 8, "pull_down_cascode"),
-    ("M9", "pfet_01v8_lvt", "N9", "VBP", "VDD", 4, 1, 2, "follower"),
-    ("M9N", "pfet_01v8_lvt", "N9N", "VBP", "VDD", 4, 1, 2, "follower"),
+    ("M8", "nfet_01v8", "Y", "DY", "VSS", 4, 0.5, 2, "y_shunt"),
+    ("M8N", "nfet_01v8", "X", "DX", "VSS", 4, 0.5, 2, "x_shunt"),
+    ("MK", "nfet_01v8", "NK", "VBN", "VSS", 1.5, 1, 1, "up_floor"),
+    ("MKC", "nfet_01v8", "G4", "VCN", "NK", 1.5, 0.5, 1, "up_floor"),
+    ("M2A", "nfet_01v8_lvt", "G4", "VCN", "D1A", 5, 0.25, 2, "up_pair_cascode"),
+    ("M2BN", "nfet_01v8_lvt", "FU", "VCN", "D1BN", 5, 0.25, 2, "up_pair_cascode"),
+    ("M2B", "nfet_01v8_lvt", "FB", "VCN", "D1B", 5, 0.25, 2, "down_pair_cascode"),
+    ("M2AN", "nfet_01v8_lvt", "G4N", "VCN", "D1AN", 5, 0.25, 2, "down_pair_cascode"),
+    ("MKCN", "nfet_01v8", "G4N", "VCN", "NKN", 1.5, 0.5, 1, "down_floor"),
+    ("MKN", "nfet_01v8", "NKN", "VBN", "VSS", 1.5, 1, 1, "down_floor"),
+    ("MD", "nfet_01v8_lvt", "VDD", "VNTRI", "G4", 20, 0.5, 8, "clamp"),
+    ("MDN", "nfet_01v8_lvt", "VDD", "VNTRI", "G4N", 20, 0.5, 8, "clamp"),
+    ("M4A", "pfet_01v8", "S4", "G4", "VDD", 9.6, 0.25, 12, "pull_up"),
+    ("M4B1", "pfet_01v8", "FU", "G4", "VDD", 9.6, 0.25, 12, "pull_up"),
+    ("M4B2", "pfet_01v8", "FU", "G4", "VDD", 9.6, 0.25, 12, "pull_up"),
+    ("M4B3", "pfet_01v8", "FU", "G4", "VDD", 9.6, 0.25, 12, "pull_up"),
+    ("M4AN", "pfet_01v8", "S4N", "G4N", "VDD", 9.6, 0.25, 12, "pull_down"),
+    ("M4BN1", "pfet_01v8", "FB", "G4N", "VDD", 9.6, 0.25, 12, "pull_down"),
+    ("M4BN2", "pfet_01v8", "FB", "G4N", "VDD", 9.6, 0.25, 12, "pull_down"),
+    ("M4BN3", "pfet_01v8", "FB", "G4N", "VDD", 9.6, 0.25, 12, "pull_down"),
+    ("M4C", "pfet_01v8", "G4", "VPTRI", "S4", 84, 0.25, 12, "pull_up_cascode"),
+    ("M6", "pfet_01v8_lvt", "OUT", "G4", "FU", 24, 0.5, 4, "up_fold_cascode"),
+    ("M7", "pfet_01v8_lvt", "G3", "G4N", "FB", 24, 0.5, 4, "down_fold_cascode"),
+    ("M4CN", "pfet_01v8", "G4N", "VPTRI", "S4N", 84, 0.25, 12, "pull_down_cascode"),
+    ("M3C", "nfet_01v8_lvt", "G3", "G3", "S3", 24, 0.5, 4, "unity_cascode"),
+    ("M5", "nfet_01v8_lvt", "OUT", "G3", "FN", 24, 0.5, 4, "unity_cascode"),
+    ("M3A", "nfet_01v8", "S3", "G3", "VSS", 20, 0.5, 8, "unity_mirror"),
+    ("M3B", "nfet_01v8", "FN", "G3", "VSS", 20, 0.5, 8, "unity_mirror"),
+    ("M9", "pfet_01v8_lvt", "N9", "VBP", "VDD", 2, 1, 2, "follower"),
+    ("M9N", "pfet_01v8_lvt", "N9N", "VBP", "VDD", 2, 1, 2, "follower"),
     ("M10", "pfet_01v8", "DY", "VCP", "N9", 3.2, 0.15, 1, "follower_cascode"),
     ("M10N", "pfet_01v8", "DX", "VCP", "N9N", 3.2, 0.15, 1, "follower_cascode"),
 ]
@@ -51,28 +55,30 @@ DEVICES = [
 # last entry are contacted at their gate end, so they join that channel.
 ROWS = [
     (False, ["follower", "follower_cascode"], {"N9", "N9N"}),
-    (False, ["shunt", "input"], {"DX", "DY"}),
-    (True, ["up_floor", "up_pair_cascode", "down_pair_cascode", "down_floor"], {"G4", "G4N", "FU", "FB"}),
-    (False, ["pull_up", "down_path"], {"FU", "FB"}),
-    (False, ["output_cascode_p", "pull_up_cascode", "down_path_cascode", "down_cascode"],
+    (False, ["y_shunt", "input", "x_shunt"], {"DX", "DY"}),
+    (True, ["up_floor", "up_pair_cascode", "down_pair_cascode", "down_floor", "clamp"],
+     {"G4", "G4N", "FU", "FB", "VDD"}),
+    (False, ["pull_up"], {"FU"}),
+    (False, ["pull_down"], {"FB"}),
+    (False, ["pull_up_cascode", "up_fold_cascode", "down_fold_cascode", "pull_down_cascode"],
      {"G4", "G4N", "FU", "FB"}),
-    (False, ["output_cascode_n", "pull_down"], {"OUT"}),
-    (False, ["pull_down_cascode"], {"G3", "S3"}),
+    (False, ["unity_cascode"], {"OUT", "G3"}),
+    (False, ["unity_mirror"], {"S3", "FN"}),
 ]
 
 # Groups placed common-centroid or interdigitated, every other group device by device
 CENTROID = {"input"}
-INTERDIGITATED = {"follower", "pull_up", "down_path", "pull_down"}
+INTERDIGITATED = {"follower", "clamp", "pull_up", "pull_down", "unity_cascode", "unity_mirror"}
 
 # Nets kept on the outer strips of a device, so the other net has fewer strips
 RAILS = {"VDD", "VSS"}
-OUTER = {"S4", "S4N", "S3", "OUT", "FU", "FB", "D1A", "D1AN", "X", "Y", "N9", "N9N"}
+OUTER = {"D1A", "D1B", "D1AN", "D1BN", "S4", "S4N", "S3", "FN", "OUT", "X", "Y", "N9", "N9N"}
 
 # Cost of a micrometre of track on a net, after the phase margin that each
 # group of nets cost on the extracted core; nets not listed weigh 1
 WEIGHTS = {
-    "G4": 6, "G4N": 6, "G3": 6, "X": 5, "Y": 5, "DX": 5, "DY": 5,
-    "D1A": 4, "D1B": 4, "D1AN": 4, "D1BN": 4, "OUT": 0.5,
+    "DX": 10, "DY": 10, "G4": 7, "G4N": 6, "FU": 3, "FB": 3,
+    "D1A": 3, "D1B": 3, "D1AN": 3, "D1BN": 3, "X": 2, "Y": 2, "G3": 2, "OUT": 0.5,
     "VBN": 0.2, "VBP": 0.2, "VCN": 0.2, "VCP": 0.2, "VNTRI": 0.2, "VPTRI": 0.2,
 }
 

@@ -586,3 +586,240 @@ The first model added each OTA's sampled output noise to its integrator's held v
 ## The controller's flow met two tool traps
 
 The kit's KLayout DRC deck for sky130hd asks for four threads itself, more than a CI machine may give, so flow/run.sh runs a copy with one thread and stops if that line ever changes. OpenSTA's fanout check (`sta::max_fanout_violation_count`) crashed this OpenROAD with signal 11. The kit's Liberty sets no fanout limit, so flow/report.tcl counts only the slew and capacitance violations with the routing, antenna and DRC ones.
+
+## The slews made symmetric by construction
+
+A review of the finished build found that the two slews were different functions of the input. The sourced current passed one PMOS nonlinear mirror, while the sunk current passed a linear PMOS mirror of gain 2 and then an NMOS nonlinear mirror of gain 1.375, a gain chosen on the extracted core to centre the settle bench's ratio. The settle ratio spread from 0.80 to 1.32 under mismatch, and at every crossing of the specification's ranges it missed at 6 of 16, up to 3.16 at ff and -40 C.
+
+### What set the ratio
+
+The table below was made before the OTA was changed, with `make sensitivity CIRCUIT=<the previous circuit> RUNS=3` (scripts/sensitivity.py, dev runs on the schematic at tt, outside CI). Each row shifts one device's threshold magnitude by the kit's one-sigma mismatch for its size, through a source in series with its gate, in both OTAs of a bench. The drive ratios come from the drive bench, which sweeps one OTA alone (see below). The largest effects were the VCN replica's current source, which sets the pair drains' headroom, the pull-down path's linear mirror, and the VNTRI and VPTRI replicas, each a single small finger.
+
+Base: slew ratio 1.0470, drive ratio at 0.1 V 1.6054, drive ratio at 0.4 V 0.7881.
+| Device | Model | W, um | L, um | Sigma, mV | Slew ratio change | Drive ratio change at 0.1 V | Drive ratio change at 0.4 V |
+|---|---|---|---|---|---|---|---|
+| bias.XMP2 (VCN) | pfet_01v8_lvt | 1 | 1 | 10.89 | +0.2503 | +0.2193 | +0.1137 |
+| ota.XM4AN | pfet_01v8 | 4 | 0.2 | 6.55 | -0.0587 | -0.1272 | -0.0116 |
+| bias.XMP4A (VPTRI) | pfet_01v8 | 0.8 | 0.2 | 14.64 | -0.0101 | -0.1062 | -0.0069 |
+| bias.XMN5A (VNTRI) | nfet_01v8 | 0.5 | 0.5 | 6.71 | +0.0839 | +0.0716 | +0.0228 |
+| ota.XM1C | nfet_01v8_lvt | 10 | 0.5 | 2.44 | -0.0387 | -0.0831 | -0.0109 |
+| bias.XMP5 (VNTRI) | pfet_01v8_lvt | 1 | 1 | 10.89 | -0.0764 | -0.0676 | -0.0197 |
+| ota.XM4BN1 | pfet_01v8 | 4 | 0.2 | 6.55 | +0.0307 | +0.0651 | +0.0065 |
+| ota.XM4BN2 | pfet_01v8 | 4 | 0.2 | 6.55 | +0.0307 | +0.0651 | +0.0065 |
+| ota.XM1AN | nfet_01v8_lvt | 10 | 0.5 | 2.44 | +0.0179 | +0.0609 | +0.0010 |
+| ota.XM9 | pfet_01v8_lvt | 4 | 1 | 5.45 | +0.0232 | +0.0585 | +0.0079 |
+| ota.XM1CN | nfet_01v8_lvt | 10 | 0.5 | 2.44 | -0.0145 | +0.0393 | +0.0002 |
+| bias.XMN4 (VPTRI) | nfet_01v8 | 1 | 1 | 3.36 | -0.0025 | +0.0390 | +0.0027 |
+| bias.XMN2A (VCN) | nfet_01v8_lvt | 0.42 | 6 | 3.44 | -0.0347 | -0.0272 | -0.0106 |
+| ota.XM1A | nfet_01v8_lvt | 10 | 0.5 | 2.44 | +0.0087 | -0.0340 | -0.0002 |
+| ota.XM2AN | nfet_01v8_lvt | 10 | 0.5 | 2.44 | +0.0332 | +0.0272 | +0.0103 |
+| ota.XM4A | pfet_01v8 | 4.8 | 0.2 | 5.98 | -0.0330 | +0.0107 | +0.0005 |
+| bias.XMP3A (VCP) | pfet_01v8 | 0.42 | 0.3 | 16.50 | +0.0291 | +0.0195 | +0.0104 |
+| ota.XM9N | pfet_01v8_lvt | 4 | 1 | 5.45 | +0.0062 | -0.0286 | -0.0000 |
+| bias.XMN3 (VCP) | nfet_01v8 | 2 | 1 | 2.37 | -0.0206 | -0.0109 | -0.0056 |
+| ota.XM4C | pfet_01v8 | 48 | 0.2 | 1.89 | +0.0001 | +0.0178 | +0.0012 |
+| ota.XM3A | nfet_01v8 | 4 | 0.5 | 2.37 | +0.0004 | -0.0169 | -0.0012 |
+| bias.XMP4C (VPTRI) | pfet_01v8 | 8 | 0.2 | 4.63 | -0.0026 | -0.0139 | -0.0009 |
+| bias.XMN2C (VCN) | nfet_01v8_lvt | 2.5 | 0.5 | 4.88 | -0.0123 | -0.0073 | -0.0029 |
+| ota.XM3B | nfet_01v8 | 5.5 | 0.5 | 2.02 | -0.0071 | +0.0117 | +0.0021 |
+| ota.XM4B1 | pfet_01v8 | 4.8 | 0.2 | 5.98 | +0.0111 | -0.0073 | -0.0015 |
+| ota.XM4B2 | pfet_01v8 | 4.8 | 0.2 | 5.98 | +0.0110 | -0.0073 | -0.0015 |
+| ota.XM1BN | nfet_01v8_lvt | 10 | 0.5 | 2.44 | -0.0104 | +0.0001 | +0.0000 |
+| bias.XMP3C (VCP) | pfet_01v8 | 1.6 | 0.2 | 10.35 | +0.0099 | +0.0061 | +0.0032 |
+| ota.XM3C | nfet_01v8 | 96 | 0.5 | 0.48 | -0.0097 | -0.0058 | -0.0018 |
+| ota.XMKN | nfet_01v8 | 1 | 1 | 3.36 | -0.0007 | +0.0080 | +0.0009 |
+| ota.XM6 | pfet_01v8_lvt | 14 | 0.7 | 3.48 | -0.0031 | -0.0074 | -0.0025 |
+| ota.XM1B | nfet_01v8_lvt | 10 | 0.5 | 2.44 | +0.0073 | -0.0016 | +0.0000 |
+| ota.XMK | nfet_01v8 | 2.5 | 1 | 2.12 | +0.0073 | -0.0062 | -0.0002 |
+| ota.XM4CN | pfet_01v8 | 40 | 0.2 | 2.07 | -0.0067 | -0.0042 | -0.0020 |
+| ota.XM10 | pfet_01v8 | 3.2 | 0.15 | 8.45 | +0.0022 | +0.0062 | +0.0009 |
+| ota.XM7 | pfet_01v8_lvt | 12 | 0.35 | 5.31 | +0.0056 | +0.0054 | +0.0016 |
+| bias.XMP5C (VNTRI) | pfet_01v8_lvt | 1 | 0.5 | 15.40 | -0.0044 | -0.0028 | -0.0008 |
+| ota.XM5 | nfet_01v8_lvt | 16 | 0.5 | 1.93 | +0.0018 | +0.0033 | +0.0010 |
+| ota.XM10N | pfet_01v8 | 3.2 | 0.15 | 8.45 | +0.0009 | -0.0029 | -0.0000 |
+| ota.XM2A | nfet_01v8_lvt | 10 | 0.5 | 2.44 | -0.0001 | -0.0028 | -0.0001 |
+| bias.XMN5C (VNTRI) | nfet_01v8 | 12 | 0.5 | 1.37 | +0.0024 | +0.0015 | +0.0005 |
+| ota.XMKC | nfet_01v8 | 2.5 | 0.5 | 3.00 | -0.0019 | -0.0001 | -0.0000 |
+| ota.XM8 | nfet_01v8 | 4 | 0.5 | 2.37 | +0.0008 | +0.0014 | +0.0002 |
+| bias.XMN4C (VPTRI) | nfet_01v8 | 1 | 0.5 | 4.75 | +0.0000 | +0.0009 | +0.0001 |
+| ota.XM8N | nfet_01v8 | 4 | 0.5 | 2.37 | +0.0004 | -0.0007 | -0.0001 |
+| bias.XMN3C (VCP) | nfet_01v8 | 2 | 0.5 | 3.36 | -0.0004 | -0.0003 | -0.0001 |
+| ota.XM2B | nfet_01v8_lvt | 10 | 0.5 | 2.44 | +0.0004 | -0.0001 | +0.0000 |
+| ota.XMKCN | nfet_01v8 | 1 | 0.5 | 4.75 | +0.0000 | +0.0002 | +0.0000 |
+| ota.XM2BN | nfet_01v8_lvt | 10 | 0.5 | 2.44 | -0.0001 | -0.0000 | -0.0000 |
+
+The previous circuit at ff, 1.9 V, passives low, against temperature (same runs):
+
+| Temperature, C | Slew ratio | Drive ratio at 0.1 V | Drive ratio at 0.4 V |
+|---|---|---|---|
+| -40 | 3.0434 | 3.4329 | 2.9296 |
+| 27 | 1.4843 | 1.8466 | 1.0907 |
+| 85 | 0.9805 | 1.2598 | 0.8907 |
+
+At ff the ratio moved from 0.98 at 85 C to 3.04 at -40 C, because the pull-down path's boost came from the NMOS mirror's replica, while the pull-up path's came from the PMOS mirror's.
+
+### The new structure
+
+Both output currents now pass the same PMOS nonlinear mirror. M4A, M4C and three copies of M4A (M4B1 to M4B3) make the pull-up mirror, and M4AN, M4CN and M4BN1 to M4BN3 are a device-for-device copy for the pull-down path, both cascoded from VPTRI. Each side recycles the other side's B device, so the sourced current is 3 N(I_M1A) - I_M1BN and the sunk current 3 N(I_M1AN) - I_M1B through a unity NMOS mirror, with one function N. The NMOS mirror is two equal self-cascoded stacks (M3C over M3A, M5 over M3B, all four gates on G3), so its gain is one whether its bottom devices are in saturation or in triode. M7 is M6's twin, so FU and FB rest at one level. The VPTRI replica is six fingers of the mirror at the mirrors' current per finger, and a replica error now moves both mirrors alike.
+
+The attempts on the new structure, each a dev run of the ota (or drive), settle and ripple benches on a private copy of the circuit (schematic, `--samples 0`, build/dev/ota, not committed):
+
+| Attempt | What changed | Finding |
+|---|---|---|
+| 1 | Both mirrors as the old pull-up mirror (K = 2), unity NMOS mirror 20/0.5 under 16/0.5 lvt, M7 as M6 | Settle 115.5 and 80.6 V/us, ratio 1.43 at tt. Static currents 260 and 194 uA at 0.1 V, 494 and 274 uA at 0.4 V. At 0.1 V M1AN was in triode with 79 mV across it, because its source Y stays one Vgs under INP while its drain is held by VCN |
+| 2 | VCN replica's triode device from L = 6 to 12 um, so the pair drains sit about 0.36 V over the tail | Ratio at 0.1 V 1.16, at 0.4 V 1.69. Settle ratio 1.34 (tt), 1.33 (ss_hot), 1.48 (ss_cold) |
+| 3 | Mirrors twice as wide (twelve fingers of 0.8 um) | Ratio at 0.1 V 1.006, at 0.4 V 1.64, settle 1.55 at tt. At 0.4 V G4 fell to 0.15 V with X while G4N stopped at 0.39 V, just over Y. A single-ended input moves X with INN but leaves Y at INP less one Vgs, so with INP held the pull-up gate can always swing further |
+| 4 | Clamp devices from VDD on each mirror gate, gate on VCN, 5, 10 and 20 um | Currents at 0.4 V 260 and 252 uA (10 um), symmetric, but the clamp level sat near G4's rest level and cut the current at 0.1 V to 131 uA |
+| 5 | Clamp gate on VNTRI, made from one clamp finger over a long lvt triode device (L = 3 to 12 um) | The clamp level follows the tail as the VCN replica does. L = 6 to 6.5 um puts it just over the level at which Y stops G4N |
+| 6 | Gain three (M4B three copies of M4A), floor 2.5 uA, I0 10 uA | Settle ratio 1.17, 1.09, 1.16, 1.21 at tt, ss_hot, ss_cold, ff_hot, but 53.9 and 49.5 V/us at ss_hot, and 58.5 and 53.1 degrees of loop margin at tt and ff_hot |
+| 7 | M6 and M7 20/0.5, M5 and M3C 24 to 32 um, pair cascodes 5/0.25 | Currents at ss_hot met every row. The four pair drains cost the most margin per femtofarad (probe runs with 20 fF added to one group of nets at a time: 2.7 degrees for the pair drains, 1.9 for G4 and G4N, 0.6 for G3 or for FU and FB, under 0.1 for X and Y), so the short cascodes gave 3.3 degrees |
+| 8 | I0 from 10 to 5 uA (M9 a copy of the bias diode) | Gm 0.99 mS at tt, loop margin 67.8 and 63.1 degrees at tt and ff_hot, supply current 22 uA lower for each OTA |
+| 9 | Gain two, mirrors of 20 fingers, I0 7 uA | Loop margin 71.7 and 67.6 degrees, but the settle ratio rose to 1.22 to 1.27 at tt, since the OTA then drives the step in its square-law range, where the input's own asymmetry shows in full |
+| 10 | M4 at L = 0.25 um, twelve fingers of M4C 7 um wide, floor 3.75 uA, M6 and M7 24/0.5, M3A and M3B 20/0.5 | Adopted. Extracted loop margin 61.8 degrees at ff_hot (below) |
+| 11 | I0 7.5 uA, with the floor at 3.75 and 5 uA, and M4 at L = 0.3 um | Ripple rejection at ss_cold rose from 40.1 to 42.4 to 44.4 dB (schematic), but the loop margin at ff_hot fell to 60.7 to 61.8 degrees on the schematic, about 57 to 58 degrees extracted, and the gain at ss_hot to 58.5 dB |
+| 12 | I0 6.25 uA, floor 3.75 and 5 uA | Ripple 40.3 and 41.4 dB at ss_cold, loop margin 62.7 and 64.0 degrees at ff_hot on the schematic, gain 59.2 and 58.0 dB |
+
+The clamp devices MD and MDN hold both mirror gates above one level, so both mirrors top out at one current, which makes the large-signal drive symmetric by construction. VNTRI, the triode limit of the nonlinear mirrors, is that level.
+
+The remaining difference between the slews is the settle bench's own input. A private copy of the deck that wrote VG2 (dev run at tt, attempt 6) showed the rising step pulling VG2 0.335 V below AG and the falling step pushing it only 0.286 V above, because the falling step's charge arrives through the native summing switch with its source pushed up, where it conducts least. The OTA's two static currents at 0.1 V agree within 4 percent at every corner, and the settle ratio follows the static ratio at those two inputs.
+
+### The adopted OTA
+
+The figures below come from dev sign-off runs of the working tree, extracted OTA (`signoff run signoff/ota.toml -j 1` and `signoff run signoff/auctra.toml`). The filter's figures from the CI run are in the README.
+
+| Figure | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Sourced and sunk current at 0.1 V, uA | 252, 243 | 160, 160 | 227, 221 | 200, 197 |
+| Loop margin, least of five cases, deg | 67.0 | 68.3 | 71.4 | 61.8 |
+| Open-loop gain, dB | 62.6 | 60.3 | 64.1 | 60.9 |
+| Gm, mS | 0.94 | 0.82 | 0.95 | 0.95 |
+| Settle slew rise and fall, V/us | 202.5, 168.5 | 88.1, 74.6 | 104.0, 83.6 | 282.8, 262.3 |
+| Settle slew ratio | 1.202 | 1.180 | 1.244 | 1.078 |
+
+Over the eight mismatch samples at tt the settle ratio spans 1.196 to 1.239, against 0.80 to 1.32 before. Each OTA now draws about 70 uA at tt, against 101 uA, and the supply bench gives 195.5 uA for the filter. The output offset at tt is 0.4 mV.
+
+Three rows that held before now miss, each after the attempts above: the filter's ripple rejection at ss_cold (39.31 dB against 40), because OTA2 settles the switches' supply-dependent kicks more slowly at the lower Gm; the OTA's own supply rejection at ss_hot (59.96 dB against 60); and the static drive ratio at 0.4 V at ff_hot (1.251 against 1.25). Raising I0 recovers the ripple (attempt 11) and costs the loop margin that the extracted core needs, so the three stand on the open list.
+
+The table was made once more on the adopted circuit (`make sensitivity RUNS=3`, dev runs, schematic). Every device now moves the settle ratio by less than 0.016 for one sigma, against 0.25 for the VCN replica's source before, and the drive ratio at 0.1 V is set mostly by the input and follower devices' offset.
+
+Base: slew ratio 1.2463, drive ratio at 0.1 V 1.0201, drive ratio at 0.4 V 1.2269.
+| Device | Model | W, um | L, um | Sigma, mV | Slew ratio change | Drive ratio change at 0.1 V | Drive ratio change at 0.4 V |
+|---|---|---|---|---|---|---|---|
+| ota.XM1CN | nfet_01v8_lvt | 10 | 0.5 | 2.44 | +0.0006 | +0.0710 | +0.0001 |
+| ota.XM1AN | nfet_01v8_lvt | 10 | 0.5 | 2.44 | -0.0019 | +0.0705 | +0.0006 |
+| ota.XM1A | nfet_01v8_lvt | 10 | 0.5 | 2.44 | +0.0007 | -0.0682 | -0.0020 |
+| ota.XM1C | nfet_01v8_lvt | 10 | 0.5 | 2.44 | -0.0058 | -0.0649 | -0.0046 |
+| ota.XM9 | pfet_01v8_lvt | 2 | 1 | 7.70 | -0.0102 | +0.0614 | +0.0040 |
+| ota.XM9N | pfet_01v8_lvt | 2 | 1 | 7.70 | +0.0087 | -0.0595 | -0.0000 |
+| ota.XM4A | pfet_01v8 | 9.6 | 0.25 | 3.78 | -0.0148 | +0.0223 | +0.0004 |
+| ota.XM4AN | pfet_01v8 | 9.6 | 0.25 | 3.78 | +0.0074 | -0.0220 | -0.0013 |
+| bias.XMP5 (VNTRI) | pfet_01v8_lvt | 1 | 1 | 10.89 | +0.0155 | +0.0009 | +0.0172 |
+| ota.XM4C | pfet_01v8 | 84 | 0.25 | 1.28 | +0.0004 | +0.0168 | +0.0008 |
+| ota.XM4CN | pfet_01v8 | 84 | 0.25 | 1.28 | -0.0050 | -0.0162 | -0.0011 |
+| bias.XMP2 (VCN) | pfet_01v8_lvt | 1 | 1 | 10.89 | +0.0047 | +0.0068 | +0.0098 |
+| ota.XMKN | nfet_01v8 | 1.5 | 1 | 2.74 | -0.0040 | +0.0086 | +0.0007 |
+| ota.XMK | nfet_01v8 | 1.5 | 1 | 2.74 | +0.0004 | -0.0085 | -0.0002 |
+| ota.XM4BN1 | pfet_01v8 | 9.6 | 0.25 | 3.78 | -0.0008 | +0.0084 | +0.0032 |
+| ota.XM4BN2 | pfet_01v8 | 9.6 | 0.25 | 3.78 | +0.0036 | +0.0084 | +0.0032 |
+| ota.XM4BN3 | pfet_01v8 | 9.6 | 0.25 | 3.78 | +0.0036 | +0.0084 | +0.0032 |
+| ota.XM4B1 | pfet_01v8 | 9.6 | 0.25 | 3.78 | -0.0025 | -0.0082 | -0.0025 |
+| ota.XM4B2 | pfet_01v8 | 9.6 | 0.25 | 3.78 | -0.0030 | -0.0082 | -0.0025 |
+| ota.XM4B3 | pfet_01v8 | 9.6 | 0.25 | 3.78 | -0.0029 | -0.0082 | -0.0025 |
+| bias.XMP4A (VPTRI) | pfet_01v8 | 4.8 | 0.25 | 5.35 | +0.0079 | -0.0013 | +0.0009 |
+| ota.XM3C | nfet_01v8_lvt | 24 | 0.5 | 1.58 | -0.0073 | -0.0036 | -0.0034 |
+| ota.XMDN | nfet_01v8_lvt | 20 | 0.5 | 1.73 | -0.0070 | -0.0008 | -0.0031 |
+| ota.XM6 | pfet_01v8_lvt | 24 | 0.5 | 3.14 | -0.0056 | -0.0016 | -0.0044 |
+| ota.XM3B | nfet_01v8 | 20 | 0.5 | 1.06 | -0.0018 | +0.0053 | +0.0032 |
+| ota.XM3A | nfet_01v8 | 20 | 0.5 | 1.06 | -0.0020 | -0.0052 | -0.0030 |
+| ota.XM8N | nfet_01v8 | 4 | 0.5 | 2.37 | -0.0050 | -0.0011 | -0.0002 |
+| bias.XMN4 (VPTRI) | nfet_01v8 | 1.75 | 1 | 2.54 | -0.0050 | +0.0006 | -0.0004 |
+| ota.XMD | nfet_01v8_lvt | 20 | 0.5 | 1.73 | +0.0016 | +0.0009 | +0.0046 |
+| ota.XM5 | nfet_01v8_lvt | 24 | 0.5 | 1.58 | +0.0042 | +0.0036 | +0.0037 |
+| ota.XM7 | pfet_01v8_lvt | 24 | 0.5 | 3.14 | +0.0039 | +0.0015 | +0.0041 |
+| ota.XM10N | pfet_01v8 | 3.2 | 0.15 | 8.45 | -0.0001 | -0.0040 | +0.0000 |
+| ota.XM10 | pfet_01v8 | 3.2 | 0.15 | 8.45 | +0.0003 | +0.0038 | +0.0003 |
+| ota.XM2AN | nfet_01v8_lvt | 5 | 0.25 | 4.88 | -0.0010 | +0.0031 | +0.0021 |
+| bias.XMN5A (VNTRI) | nfet_01v8_lvt | 0.42 | 6.5 | 3.30 | -0.0029 | -0.0002 | -0.0023 |
+| ota.XM2B | nfet_01v8_lvt | 5 | 0.25 | 4.88 | -0.0025 | +0.0000 | +0.0000 |
+| ota.XM2BN | nfet_01v8_lvt | 5 | 0.25 | 4.88 | -0.0023 | +0.0000 | +0.0000 |
+| ota.XM2A | nfet_01v8_lvt | 5 | 0.25 | 4.88 | +0.0004 | -0.0020 | -0.0004 |
+| ota.XM1BN | nfet_01v8_lvt | 10 | 0.5 | 2.44 | -0.0017 | +0.0001 | +0.0000 |
+| bias.XMP3A (VCP) | pfet_01v8 | 0.42 | 0.3 | 16.50 | +0.0014 | +0.0001 | -0.0008 |
+| bias.XMN5C (VNTRI) | nfet_01v8_lvt | 2.5 | 0.5 | 4.88 | -0.0013 | -0.0000 | -0.0006 |
+| ota.XM8 | nfet_01v8 | 4 | 0.5 | 2.37 | -0.0013 | +0.0011 | +0.0001 |
+| ota.XM1B | nfet_01v8_lvt | 10 | 0.5 | 2.44 | +0.0012 | -0.0001 | +0.0000 |
+| bias.XMN3C (VCP) | nfet_01v8 | 2 | 0.5 | 3.36 | -0.0012 | +0.0000 | +0.0000 |
+| bias.XMN3 (VCP) | nfet_01v8 | 2 | 1 | 2.37 | +0.0010 | -0.0001 | +0.0004 |
+| bias.XMN2A (VCN) | nfet_01v8_lvt | 0.42 | 12 | 2.43 | +0.0001 | -0.0004 | -0.0007 |
+| bias.XMP5C (VNTRI) | pfet_01v8_lvt | 1 | 0.5 | 15.40 | -0.0001 | +0.0000 | +0.0006 |
+| bias.XMP3C (VCP) | pfet_01v8 | 1.6 | 0.2 | 10.35 | -0.0005 | +0.0000 | -0.0002 |
+| bias.XMP4C (VPTRI) | pfet_01v8 | 42 | 0.25 | 1.81 | +0.0004 | -0.0000 | +0.0000 |
+| bias.XMN2C (VCN) | nfet_01v8_lvt | 2.5 | 0.25 | 6.90 | -0.0000 | -0.0002 | -0.0003 |
+| ota.XMKC | nfet_01v8 | 1.5 | 0.5 | 3.88 | +0.0003 | -0.0001 | +0.0000 |
+| ota.XMKCN | nfet_01v8 | 1.5 | 0.5 | 3.88 | +0.0000 | +0.0001 | +0.0000 |
+| bias.XMN4C (VPTRI) | nfet_01v8 | 1.75 | 0.5 | 3.59 | +0.0000 | +0.0000 | +0.0000 |
+
+The adopted circuit at ff, 1.9 V, passives low, against temperature (same runs):
+
+| Temperature, C | Slew ratio | Drive ratio at 0.1 V | Drive ratio at 0.4 V |
+|---|---|---|---|
+| -40 | 1.2992 | 1.1201 | 1.3485 |
+| 27 | 1.1869 | 1.0275 | 1.2790 |
+| 85 | 1.1349 | 1.0024 | 1.2471 |
+
+### Noise by device
+
+The OTA's output noise by device comes from .noise at tt of OTA2 in its integrating network, the network of the model's OTA deck, integrated over the model's band (`make noise`, scripts/ota_noise.py, dev runs, schematic OTA). ngspice has no periodic noise analysis, so these are estimates of one phase's continuous-time noise. The previous OTA gave 233.5 uVrms in all:
+
+| Device | Role | Output noise, uVrms | Share of power, % |
+|---|---|---|---|
+| OTA2 XM1C | Cross-coupled flipped voltage followers | 97.76 | 17.54 |
+| OTA2 XM1CN | Cross-coupled flipped voltage followers | 88.64 | 14.42 |
+| OTA2 XM1AN | Split input pairs on the adaptive tail nodes X and Y | 82.02 | 12.34 |
+| OTA2 XMK | Keep a floor current in the pull-up mirror | 65.28 | 7.82 |
+| OTA2 XM1A | Split input pairs on the adaptive tail nodes X and Y | 62.38 | 7.14 |
+| OTA2 XM4AN | Down-path input mirror, cascode on VCP | 59.69 | 6.54 |
+| OTA2 XM3A | Pull-down nonlinear mirror, cascode on VNTRI | 55.71 | 5.70 |
+| OTA2 XM4A | Pull-up nonlinear mirror, cascode on VPTRI | 47.71 | 4.18 |
+| OTA2 XMKN | Keep a floor current in the down-path mirror | 43.85 | 3.53 |
+| OTA2 XM3B | Pull-down nonlinear mirror, cascode on VNTRI | 42.40 | 3.30 |
+| OTA2 XM9 | Cross-coupled flipped voltage followers | 39.66 | 2.89 |
+| OTA2 XM9N | Cross-coupled flipped voltage followers | 35.83 | 2.36 |
+
+The adopted OTA gives 238.1 uVrms:
+
+| Device | Role | Output noise, uVrms | Share of power, % |
+|---|---|---|---|
+| OTA2 XM1CN | Cross-coupled flipped voltage followers | 96.02 | 16.26 |
+| OTA2 XM1C | Cross-coupled flipped voltage followers | 84.36 | 12.55 |
+| OTA2 XM1A | Split input pairs on the adaptive tail nodes X and Y | 74.55 | 9.80 |
+| OTA2 XM1AN | Split input pairs on the adaptive tail nodes X and Y | 73.32 | 9.48 |
+| OTA2 XMK | Pull-up nonlinear mirror, cascode on VPTRI | 72.47 | 9.26 |
+| OTA2 XMKN | Pull-down nonlinear mirror, a device-for-device copy of the pull-up mirror | 71.40 | 8.99 |
+| OTA2 XM4A | Pull-up nonlinear mirror, cascode on VPTRI | 60.16 | 6.38 |
+| OTA2 XM4AN | Pull-down nonlinear mirror, a device-for-device copy of the pull-up mirror | 59.03 | 6.15 |
+| OTA2 XM3B | Unity NMOS mirror of two equal stacks | 53.17 | 4.99 |
+| OTA2 XM3A | Unity NMOS mirror of two equal stacks | 51.75 | 4.72 |
+| OTA2 XM9N | Cross-coupled flipped voltage followers | 38.53 | 2.62 |
+| OTA2 XM9 | Cross-coupled flipped voltage followers | 33.97 | 2.04 |
+
+The input and follower devices give about half the power in both. The two floor sources MK and MKN give 18 percent, since each feeds its mirror's input, and the 3.75 uA floor that keeps the mirror inputs' pole high for the loop margin makes them the next largest. The model's estimate at tt rose from 281.4 uVrms (CI run of 4716583) to 287.7 uVrms (dev sign-off run of the working tree, extracted OTA), 2 percent, against the aim that it not rise. A floor of 2.5 uA gave 235.2 uVrms in the same tool, but 0.8 degrees less loop margin on the extracted core, which the core does not have.
+
+### The ota bench's drive sweep moved to a bench of its own
+
+With the new OTA the ota bench's operating point fell back to ngspice's transient operating point and ran for more than ten minutes at tt, and in runs with one threshold shifted its DC sweep of the drive input failed at one point or another. Its five loops close through 1 TOhm, and the sweep re-solves all of them at every point, while the same OTA swept alone beside the bias generator converges at every point without gmin stepping. The loops now start from `.nodeset` at AG, and the drive currents come from benches/drive.sp, a deck of one OTA with its output held at AG. A transient ramp of the input in place of the DC sweep was tried and dropped, because it stopped on a time step too small in five of the shifted runs. The ota bench's sixth case, OTA2 holding with no load at all, which the design notes used once and no row held, was removed: on the previous OTA it had a negative margin, and in a transient it oscillated.
+
+### The drawn core
+
+layout/ota.py's device table follows the new circuit, with the mirrors interdigitated in pairs of fingers (A B1 B2 B3 three times, then mirrored), the two mirrors in rows of their own arranged alike, M3A with M3B and M3C with M5 interleaved, and the clamp devices interleaved in the pair-cascode row. Six floorplans were drawn and extracted (dev runs, `signoff sim signoff/ota.toml ota --corner ff_hot`) with the floor at 2.5 uA and M4C fingers 7 um wide:
+
+| Layout | Area, um2 | Wiring, fF | G4 and G4N, fF | Least margin at ff_hot, deg |
+|---|---|---|---|---|
+| previous rows with the new devices, clamp at the pair row's end | 2121 | 244.7 | 27.0, 26.2 | 58.91 |
+| clamp in its own row, pair row not flipped | 2253 | 245.0 | 27.3, 26.7 | 58.65 |
+| pair drains on the cascodes' middle strips, cascode row M4C M6 M7 M4CN | 2078 | 245.6 | 26.8, 25.9 | 58.96 |
+| both mirrors side by side in one row | 3394 | 280.5 | 25.6, 25.4 | 58.89 |
+| pull-down half below the input row, pull-up half above | 3147 | 313.2 | 28.5, 25.5 | 58.52 |
+| as the third, shunts at both ends of the input row (drawn) | 2078 | 244.8 | 26.8, 25.9 | 59.02 |
+
+With every wiring capacitor removed from a copy of the extraction the margin was 63.67 degrees, so the wiring costs about 4.7 degrees, and most of G4's 26 fF lies in the mirror's own gate poly and strips. The circuit gave the last degree: the floor went from 2.5 to 3.75 uA, which raises the mirror inputs' pole, and the drawn core then gave 61.79 degrees at ff_hot and 60.32 dB of gain at ss_hot (`signoff run signoff/ota.toml -j 1`, dev run, SIGNOFF PASS).
