@@ -10,7 +10,7 @@ Rground agsource ag 100
 
 * Bias generator
 Vidd vdd vddbias dc 0
-Xbias ibias vbn vbp vcn vcp vntri vptri vddbias 0 bias
+Xbias ibias ag vbn vbp vcn vcp vntri vptri vsw vddbias 0 bias
 
 * Load with two OTAs as followers at AG
 * Give each follower 2.2 pF, about its load in the filter. Unloaded followers

@@ -4,9 +4,11 @@
 Vsupply supply 0 {vdd}
 Rsupply supply VDD 0.5
 
-* Stand in for the bias generator: an nfet_01v8 diode, W = 2 um and L = 1 um, fed with 5 uA
-Ibias 0 VBN 5u
-Xbias_diode VBN VBN 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Bias the delay cells and the early drivers from the bias generator, fed with 10 uA and AG
+Ibias 0 ibias 10u
+Vground agsource 0 0.9
+Rground agsource AG 100
+Xbias ibias AG VBN vbp vcn vcp vntri vptri VSW VDD 0 bias
 
 * Clock through 50 Ohm with 2 ns edges
 Vclock clock_source 0 PULSE(0 {vdd} 0 2n 2n 98n 200n)
@@ -33,7 +35,7 @@ Vfreeze2 freeze2_source 0 PWL(0 0 12.303u 0 12.304u {vdd} 13.403u {vdd} 13.404u 
 Rfreeze2 freeze2_source FRZ2 100
 
 * Clock generator
-Xclkgen CLK FRZ1 FRZ2 STEP P1 P1B P1E P2 P2B P2E PS PSB PA PAB VBN VDD 0 clkgen
+Xclkgen CLK FRZ1 FRZ2 STEP P1 P1B P1E P1EB P2 P2B P2E P2EB PS PSB PA PAB VBN VSW VDD 0 clkgen
 
 * Load each phase with switch gates, W = 8 um and L = 4 um, about 0.2 pF over the swing
 Xload_p1 0 P1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -42,6 +44,11 @@ Xload_p1e 0 P1E 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=
 Xload_p2 0 P2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xload_p2b 0 P2B 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xload_p2e 0 P2E 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Load each early complement with the network's four PMOS halves, W = 4 um and L = 0.35 um, and its wire
+Xload_p1eb VSW P1EB VSW VSW sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xload_p2eb VSW P2EB VSW VSW sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Cload_p1eb P1EB 0 8f
+Cload_p2eb P2EB 0 8f
 Xload_ps 0 PS 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xload_psb 0 PSB 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xload_pa 0 PA 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -56,7 +63,7 @@ Vhalf half 0 {vdd/2}
 
 .control
 set num_threads=1
-save P1 P1E P2 P2E PS PA PSB PAB P1B P2B overlap half vsupply#branch
+save P1 P1E P1EB P2 P2E P2EB PS PA PSB PAB P1B P2B VSW overlap half vsupply#branch
 * Cap the step at 0.2 ns, since a 20 ps print step alone would also cap it at 20 ps
 tran 20p 13.8u 0 1n
 
@@ -64,6 +71,12 @@ tran 20p 13.8u 0 1n
 let vh = half[0]
 let vlow = 0.2*vh
 let vhigh = 1.8*vh
+
+* Set the early phases' thresholds from VSW, their high level
+meas tran vsw_mean avg v(VSW) from=0.4u to=2.4u
+let vhe = 0.5*vsw_mean
+let vlowe = 0.2*vhe
+let vhighe = 1.8*vhe
 echo "progress: transient done, measuring"
 
 * Measure the gaps in two normal periods
@@ -80,12 +93,12 @@ let gap_ns = 1e9*vecmin(gaps)
 let gap_max_ns = 1e9*vecmax(gaps)
 
 * Measure the early-phase advances and rise order
-meas tran advance1_a trig v(P1E) val=$&vh fall=1 td=1.05u targ v(P1) val=$&vh fall=1 td=1.05u
-meas tran advance2_a trig v(P2E) val=$&vh fall=1 td=1.15u targ v(P2) val=$&vh fall=1 td=1.15u
-meas tran advance1_b trig v(P1E) val=$&vh fall=1 td=1.85u targ v(P1) val=$&vh fall=1 td=1.85u
-meas tran advance2_b trig v(P2E) val=$&vh fall=1 td=1.95u targ v(P2) val=$&vh fall=1 td=1.95u
-meas tran rise1_a trig v(P1E) val=$&vh rise=1 td=1.15u targ v(P1) val=$&vh rise=1 td=1.15u
-meas tran rise2_a trig v(P2E) val=$&vh rise=1 td=1.05u targ v(P2) val=$&vh rise=1 td=1.05u
+meas tran advance1_a trig v(P1E) val=$&vhe fall=1 td=1.05u targ v(P1) val=$&vh fall=1 td=1.05u
+meas tran advance2_a trig v(P2E) val=$&vhe fall=1 td=1.15u targ v(P2) val=$&vh fall=1 td=1.15u
+meas tran advance1_b trig v(P1E) val=$&vhe fall=1 td=1.85u targ v(P1) val=$&vh fall=1 td=1.85u
+meas tran advance2_b trig v(P2E) val=$&vhe fall=1 td=1.95u targ v(P2) val=$&vh fall=1 td=1.95u
+meas tran rise1_a trig v(P1E) val=$&vhe rise=1 td=1.15u targ v(P1) val=$&vh rise=1 td=1.15u
+meas tran rise2_a trig v(P2E) val=$&vhe rise=1 td=1.05u targ v(P2) val=$&vh rise=1 td=1.05u
 let advances = vector(4)
 let advances[0] = advance1_a
 let advances[1] = advance2_a
@@ -111,11 +124,18 @@ let highs[3] = high2_b
 let phase_ns = 1e9*vecmin(highs)
 
 * Measure the slowest output edge, 10 to 90 percent
-let edges = vector(20)
+let edges = vector(24)
 let index = 0
-foreach node P1 P1B P1E P2 P2B P2E PS PSB PA PAB
+foreach node P1 P1B P2 P2B PS PSB PA PAB
   meas tran up_$node trig v($node) val=$&vlow rise=1 td=1.0u targ v($node) val=$&vhigh rise=1 td=1.0u
   meas tran down_$node trig v($node) val=$&vhigh fall=1 td=1.0u targ v($node) val=$&vlow fall=1 td=1.0u
+  let edges[index] = up_$node
+  let edges[index+1] = down_$node
+  let index = index + 2
+end
+foreach node P1E P1EB P2E P2EB
+  meas tran up_$node trig v($node) val=$&vlowe rise=1 td=1.0u targ v($node) val=$&vhighe rise=1 td=1.0u
+  meas tran down_$node trig v($node) val=$&vhighe fall=1 td=1.0u targ v($node) val=$&vlowe fall=1 td=1.0u
   let edges[index] = up_$node
   let edges[index+1] = down_$node
   let index = index + 2
@@ -162,6 +182,7 @@ echo "frz_ok = $&frz_ok"
 echo "freeze1_ns = $&freeze1_ns"
 echo "freeze2_ns = $&freeze2_ns"
 echo "idd_ua = $&idd_ua"
+echo "vsw_v = $&vsw_mean"
 .endc
 
 .end

@@ -9,7 +9,7 @@ Rground agsource ag 100
 xsource ibias vdd 0 ibias_source
 
 * Bias generator on the same supply
-Xbias ibias vbn vbp vcn vcp vntri vptri vdd 0 bias
+Xbias ibias ag vbn vbp vcn vcp vntri vptri vsw vdd 0 bias
 
 * Drive current against a DC input, output held at AG
 * The OTA has a bench of its own, because beside the ota bench's five 1 TOhm loops the sweep's

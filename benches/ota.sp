@@ -9,7 +9,7 @@ Rground agsource ag 100
 xsource ibias vdd 0 ibias_source
 
 * Bias generator on the same supply
-Xbias ibias vbn vbp vcn vcp vntri vptri vdd 0 bias
+Xbias ibias ag vbn vbp vcn vcp vntri vptri vsw vdd 0 bias
 
 * Build loads from 0.1 pF kit MIM units
 .subckt unitcap a b

@@ -20,9 +20,9 @@ Vfrz2 frz2src 0 pwl(0 0 2.305u 0 2.307u {vdd} 3.405u {vdd} 3.407u 0 5.505u 0 5.5
 Rfrz2 frz2src frz2 50
 
 * Build integrator 2 with V1 and its summing node held at AG
-xbias ibias vbn vbp vcn vcp vntri vptri vdd 0 bias
-xclk clk 0 frz2 0 p1 p1b p1e p2 p2b p2e ps psb pa pab vbn vdd 0 clkgen
-xnet ag ag ag ag vg2 v2 p1 p1b p1e p2 p2b p2e ps psb pa pab vdd 0 scnet
+xbias ibias ag vbn vbp vcn vcp vntri vptri vsw vdd 0 bias
+xclk clk 0 frz2 0 p1 p1b p1e p1eb p2 p2b p2e p2eb ps psb pa pab vbn vsw vdd 0 clkgen
+xnet ag ag ag ag vg2 v2 p1 p1b p1e p1eb p2 p2b p2e p2eb ps psb pa pab vsw vdd 0 scnet
 xota2 ag vg2 v2 vbn vbp vcn vcp vntri vptri vdd 0 ota
 xmux ag v2 0 0 tbus vdd 0 testmux
 
@@ -46,6 +46,7 @@ xsbn vb p2 left 0 sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=
 xsbp vb p2b left vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xsag right p1e ag 0 sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsvg vg2 p2e right 0 sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsvgp vg2 p2eb right vsw sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcs1 right left sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcs2 right left sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcs3 right left sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07

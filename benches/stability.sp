@@ -5,7 +5,7 @@
 * Build the filter's analog blocks with the network's phase pins brought out. The summing
 * nodes have no DC path, so 1 GOhm from each output sets their DC level; it is open above
 * 100 Hz, far below every crossover.
-.subckt filter_core vdd vbn vg1 inn1 vg2 inn2 vout p1 p1b p1e p2 p2b p2e ps psb pa pab
+.subckt filter_core vdd vbn vsw vg1 inn1 vg2 inn2 vout p1 p1b p1e p1eb p2 p2b p2e p2eb ps psb pa pab
 Vag agsrc 0 0.9
 Rag agsrc ag 100
 Rin ag vin 1k
@@ -14,8 +14,8 @@ Rin ag vin 1k
 xibias ibias vdd 0 ibias_source
 
 * Place the analog blocks
-xbias ibias vbn vbp vcn vcp vntri vptri vdd 0 bias
-xnet vin ag vg1 v1 vg2 vout p1 p1b p1e p2 p2b p2e ps psb pa pab vdd 0 scnet
+xbias ibias ag vbn vbp vcn vcp vntri vptri vsw vdd 0 bias
+xnet vin ag vg1 v1 vg2 vout p1 p1b p1e p1eb p2 p2b p2e p2eb ps psb pa pab vsw vdd 0 scnet
 xota1 ag inn1 v1 vbn vbp vcn vcp vntri vptri vdd 0 ota
 xota2 ag inn2 vout vbn vbp vcn vcp vntri vptri vdd 0 ota
 xmux v1 vout 0 0 tbus vdd 0 testmux
@@ -27,16 +27,16 @@ Rdc2 vout vg2 1g
 * Hold the clock in a phase
 .subckt held_filter vsup frz1 frz2 vg1 inn1 vg2 inn2 vout
 Rsupply vsup vdd 0.5
-xcore vdd vbn vg1 inn1 vg2 inn2 vout p1 p1b p1e p2 p2b p2e ps psb pa pab filter_core
-xclk 0 frz1 frz2 0 p1 p1b p1e p2 p2b p2e ps psb pa pab vbn vdd 0 clkgen
+xcore vdd vbn vsw vg1 inn1 vg2 inn2 vout p1 p1b p1e p1eb p2 p2b p2e p2eb ps psb pa pab filter_core
+xclk 0 frz1 frz2 0 p1 p1b p1e p1eb p2 p2b p2e p2eb ps psb pa pab vbn vsw vdd 0 clkgen
 .ends held_filter
 
 * Hold the network in the gap after P2 falls
 * The clock generator can be frozen only in a phase, so every phase pin of the network is tied
-* low and every complement high, as they stand once P2 has fallen and before P1 rises.
+* low and every complement high (the early ones at VSW), as they stand once P2 has fallen and before P1 rises.
 .subckt gap_filter vsup vg1 inn1 vg2 inn2 vout
 Rsupply vsup vdd 0.5
-xcore vdd vbn vg1 inn1 vg2 inn2 vout 0 vdd 0 0 vdd 0 0 vdd 0 vdd filter_core
+xcore vdd vbn vsw vg1 inn1 vg2 inn2 vout 0 vdd 0 vsw 0 vdd 0 vsw 0 vdd 0 vdd filter_core
 .ends gap_filter
 
 * Feed the supplies and the freeze levels

@@ -3,13 +3,13 @@
 .subckt auctra VIN AG CLK IBIAS FRZ1 FRZ2 SEL1 SEL2 STEP VOUT TBUS VDD VSS
 
 * Generate the bias lines
-xbias IBIAS VBN VBP VCN VCP VNTRI VPTRI VDD VSS bias
+xbias IBIAS AG VBN VBP VCN VCP VNTRI VPTRI VSW VDD VSS bias
 
 * Derive the clock phases
-xclk CLK FRZ1 FRZ2 STEP P1 P1B P1E P2 P2B P2E PS PSB PA PAB VBN VDD VSS clkgen
+xclk CLK FRZ1 FRZ2 STEP P1 P1B P1E P1EB P2 P2B P2E P2EB PS PSB PA PAB VBN VSW VDD VSS clkgen
 
 * Place the switches and capacitors
-xnet VIN AG VG1 V1 VG2 VOUT P1 P1B P1E P2 P2B P2E PS PSB PA PAB VDD VSS scnet
+xnet VIN AG VG1 V1 VG2 VOUT P1 P1B P1E P1EB P2 P2B P2E P2EB PS PSB PA PAB VSW VDD VSS scnet
 
 * Close both integrators
 xota1 AG VG1 V1 VBN VBP VCN VCP VNTRI VPTRI VDD VSS ota
@@ -28,5 +28,6 @@ Cwvcn VCN VSS 12f $ to both OTAs, 150 um
 Cwvcp VCP VSS 12f $ to both OTAs, 150 um
 Cwvntri VNTRI VSS 12f $ to both OTAs, 150 um
 Cwvptri VPTRI VSS 12f $ to both OTAs, 150 um
+Cwvsw VSW VSS 16f $ to the clock generator and the network, 200 um
 
 .ends auctra

@@ -2,7 +2,7 @@
 * Every branch is a copy of IBIAS and no branch feeds its own source, so the
 * generator has no zero-current state while IBIAS flows.
 
-.subckt bias IBIAS VBN VBP VCN VCP VNTRI VPTRI VDD VSS
+.subckt bias IBIAS AG VBN VBP VCN VCP VNTRI VPTRI VSW VDD VSS
 
 * Take IBIAS into one diode
 XMN0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA, one Vgs keeps the pin low for the receiver's PMOS source
@@ -51,6 +51,17 @@ XMP5C VNTRI VCP N5 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=
 XMN5C VNTRI VNTRI S5R VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ one finger of MD
 XMN5A S5R VNTRI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets the clamp just above the pull-down floor
 
+* Make VSW, the early switches' gate level
+* The early switches are native NMOS on AG or a summing node, and a channel charge
+* that followed VDD would reach the integrators as supply ripple. VSW stands one
+* native diode's Vgs over AG, fed from a long VDD-referenced source, so the
+* switches' overdrive at AG is the diode's own and VSW moves with VDD only by the
+* source's output conductance. The diode's current returns through AG.
+XMP7 VSW VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 10 uA, long for a high output resistance
+XMN7 VSW VSW AG VSS sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.9 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same device and body as the switches, about 0.4 V of overdrive at 10 uA
+XCSW1 VSW VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, holds VSW through the phase edges
+XCSW2 VSW VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF
+
 * Decouple each line to its own rail
 XCBP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF
 XCCP VCP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF
@@ -66,5 +77,6 @@ CwCN VCN VSS 20f $ 200 um
 CwCP VCP VSS 20f $ 200 um
 CwNT VNTRI VSS 20f $ 200 um
 CwPT VPTRI VSS 20f $ 200 um
+CwSW VSW VSS 30f $ 300 um, to the clock generator and the network's wells
 
 .ends bias

@@ -1,6 +1,6 @@
 * Non-overlapping clock generator
 
-.subckt clkgen CLK FRZ1 FRZ2 STEP P1 P1B P1E P2 P2B P2E PS PSB PA PAB VBN VDD VSS
+.subckt clkgen CLK FRZ1 FRZ2 STEP P1 P1B P1E P1EB P2 P2B P2E P2EB PS PSB PA PAB VBN VSW VDD VSS
 
 * Gate the clock with the freeze inputs
 Xgate_clock_n clock_or_freeze_bar CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
@@ -24,9 +24,14 @@ Xrequest1_a_p request1 gated_bar request1_stack VDD sky130_fd_pr__pfet_01v8 w=1.
 Xrequest1_bar_n request1_bar request1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
 Xrequest1_bar_p request1_bar request1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for equal edges
 
-* Drive early phase 1
+* Drive early phase 1 and its complement from VSW
+* Take the high level of both from VSW, not VDD, so the early switches' channel
+* charge and gate kick do not follow the supply. The driver's input swings to
+* VDD, which holds its PMOS off against the lower VSW.
 Xp1e_n P1E request1_bar VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 ns edge into 0.2 pF at ss_cold
-Xp1e_p P1E request1_bar VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matches the nfet edge
+Xp1e_p P1E request1_bar VSW VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wider, for the lower drive from VSW
+Xp1eb_n P1EB P1E VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the summing gates' PMOS halves
+Xp1eb_p P1EB P1E VSW VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ off while P1E sits at VSW
 
 * Delay the fall of phase 1 behind the early phase
 Xlag1_p lag1 request1_bar VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast rise, no advance needed
@@ -63,9 +68,14 @@ Xrequest2_a_p request2 gated request2_stack VDD sky130_fd_pr__pfet_01v8 w=1.26 l
 Xrequest2_bar_n request2_bar request2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
 Xrequest2_bar_p request2_bar request2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for equal edges
 
-* Drive early phase 2
+* Drive early phase 2 and its complement from VSW
+* Take the high level of both from VSW, not VDD, so the early switches' channel
+* charge and gate kick do not follow the supply. The driver's input swings to
+* VDD, which holds its PMOS off against the lower VSW.
 Xp2e_n P2E request2_bar VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 ns edge into 0.2 pF at ss_cold
-Xp2e_p P2E request2_bar VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matches the nfet edge
+Xp2e_p P2E request2_bar VSW VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wider, for the lower drive from VSW
+Xp2eb_n P2EB P2E VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the summing gates' PMOS halves
+Xp2eb_p P2EB P2E VSW VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ off while P2E sits at VSW
 
 * Delay the fall of phase 2 behind the early phase
 Xlag2_p lag2 request2_bar VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast rise, no advance needed

@@ -1,7 +1,7 @@
 * Switch and MIM capacitor network
 * The unit-capacitor lines are typed out by gen_scnet.py. Everything else is hand-written.
 
-.subckt scnet VIN AG VG1 V1 VG2 V2 P1 P1B P1E P2 P2B P2E PS PSB PA PAB VDD VSS
+.subckt scnet VIN AG VG1 V1 VG2 V2 P1 P1B P1E P1EB P2 P2B P2E P2EB PS PSB PA PAB VSW VDD VSS
 
 * Input branch, signal side
 XNINPUT_VIN VIN PS input_bottom VSS sky130_fd_pr__nfet_01v8_lvt W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ W/L 30, gate under 1.6 kOhm at ss_cold
@@ -12,17 +12,21 @@ XPINPUT_AG AG PAB input_bottom VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.
 * Input branch, summing side
 * Use native 3.3 V NMOS (nfet_03v3_nvt) for every switch on AG or a summing node. At ss_cold an
 * lvt NMOS at 0.9 V with its gate at 1.7 V has 56 kOhm for W/L 6.7 and is off above 1 V, so
-* a top plate pushed above AG could not pass its charge within a phase. The native device, off
-* with its gate at VSS, stays under 1 kOhm from 0.6 to 1.2 V at W = 4 um.
+* a top plate pushed above AG could not pass its charge within a phase. The native device is
+* off with its gate at VSS, and at W = 4 um with its gate on VSW it has 0.5 to 1.3 kOhm at AG.
 * Leave the early switches without dummies. Half-size dummies that turned on after their
 * switches cost 17 dB of supply rejection, because the native switches' channel charge does not
-* split evenly at turn-off, and the summing and AG switches already cancel each other's
-* supply-dependent charge.
-* Size each summing-node switch at half its AG switch. The charge that the AG switch leaves on
-* the top plate and the charge that the summing switch takes from the summing node both follow
-* VDD with opposite signs, and at this ratio they cancel.
-XNINPUT_TOP_AG input_top P2E AG VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native, 0.6 kOhm at 0.9 V and 0.9 kOhm at 1.2 V at ss_cold
-XNINPUT_SUM VG1 P1E input_top VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the AG switch, so their supply-dependent charge cancels
+* split evenly at turn-off.
+* Drive every early switch from P1E, P2E and their complements, which swing from VSS to VSW.
+* VSW does not follow VDD, so neither the channels' charge at turn-off nor the gates' kick
+* carries the supply into the summing nodes, whatever the switch sizes.
+* Make each summing-node switch a transmission gate. The native NMOS carries a top plate that
+* sits below AG and the lvt PMOS one that sits above it, so a step of either sign reaches the
+* summing node through 1.1 to 1.7 kOhm from 0.6 to 1.4 V at every corner. The PMOS sits in a
+* well on VSW, so its junctions do not couple VDD into the summing node either.
+XNINPUT_TOP_AG input_top P2E AG VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native, under 1.4 kOhm at AG from VSW at every corner
+XNINPUT_SUM VG1 P1E input_top VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ native half, carries a top plate below AG
+XPINPUT_SUM VG1 P1EB input_top VSW sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt half, carries a top plate above AG
 
 * Feedback branch, signal side
 XNFEEDBACK_V2 V2 P1 feedback_bottom VSS sky130_fd_pr__nfet_01v8_lvt W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ W/L 30, gate under 1.6 kOhm at ss_cold
@@ -31,8 +35,9 @@ XNFEEDBACK_AG AG P2 feedback_bottom VSS sky130_fd_pr__nfet_01v8_lvt W=4.5 L=0.15
 XPFEEDBACK_AG AG P2B feedback_bottom VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same gate as the V2 side
 
 * Feedback branch, summing side
-XNFEEDBACK_SUM VG1 P1E feedback_top VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the AG switch, so their supply-dependent charge cancels
-XNFEEDBACK_TOP_AG feedback_top P2E AG VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native, 0.6 kOhm at 0.9 V and 0.9 kOhm at 1.2 V at ss_cold
+XNFEEDBACK_SUM VG1 P1E feedback_top VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ native half, carries a top plate below AG
+XPFEEDBACK_SUM VG1 P1EB feedback_top VSW sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt half, carries a top plate above AG
+XNFEEDBACK_TOP_AG feedback_top P2E AG VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native, under 1.4 kOhm at AG from VSW at every corner
 
 * Coupling branch, signal side
 XNCOUPLING_V1 V1 P1 coupling_bottom VSS sky130_fd_pr__nfet_01v8_lvt W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ W/L 30, gate under 1.6 kOhm at ss_cold
@@ -41,8 +46,9 @@ XNCOUPLING_AG AG P2 coupling_bottom VSS sky130_fd_pr__nfet_01v8_lvt W=4.5 L=0.15
 XPCOUPLING_AG AG P2B coupling_bottom VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same gate as the V1 side
 
 * Coupling branch, summing side
-XNCOUPLING_TOP_AG coupling_top P1E AG VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native, 0.6 kOhm at 0.9 V and 0.9 kOhm at 1.2 V at ss_cold
-XNCOUPLING_SUM VG2 P2E coupling_top VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the AG switch, so their supply-dependent charge cancels
+XNCOUPLING_TOP_AG coupling_top P1E AG VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native, under 1.4 kOhm at AG from VSW at every corner
+XNCOUPLING_SUM VG2 P2E coupling_top VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ native half, carries a top plate below AG
+XPCOUPLING_SUM VG2 P2EB coupling_top VSW sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt half, carries a top plate above AG
 
 * Damping branch, signal side
 XNDAMPING_V2 V2 P2 damping_bottom VSS sky130_fd_pr__nfet_01v8_lvt W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ W/L 30, gate under 1.6 kOhm at ss_cold
@@ -51,8 +57,9 @@ XNDAMPING_AG AG P1 damping_bottom VSS sky130_fd_pr__nfet_01v8_lvt W=4.5 L=0.15 a
 XPDAMPING_AG AG P1B damping_bottom VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same gate as the V2 side
 
 * Damping branch, summing side
-XNDAMPING_SUM VG2 P2E damping_top VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the AG switch, so their supply-dependent charge cancels
-XNDAMPING_TOP_AG damping_top P1E AG VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native, 0.6 kOhm at 0.9 V and 0.9 kOhm at 1.2 V at ss_cold
+XNDAMPING_SUM VG2 P2E damping_top VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ native half, carries a top plate below AG
+XPDAMPING_SUM VG2 P2EB damping_top VSW sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt half, carries a top plate above AG
+XNDAMPING_TOP_AG damping_top P1E AG VSS sky130_fd_pr__nfet_03v3_nvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native, under 1.4 kOhm at AG from VSW at every corner
 
 * Hold load switch
 * The ADC releases V2 when it samples at the fall of P2, and OTA2 alone, with
@@ -230,6 +237,9 @@ CwP1E P1E VSS 15f $ 150 um met1 phase line
 CwP2 P2 VSS 15f $ 150 um met1 phase line
 CwP2B P2B VSS 15f $ 150 um met1 phase line
 CwP2E P2E VSS 15f $ 150 um met1 phase line
+CwP1EB P1EB VSS 8f $ 80 um met1 phase line, summing-node gates only
+CwP2EB P2EB VSS 8f $ 80 um met1 phase line, summing-node gates only
+CwVSW VSW VSS 10f $ 100 um met1 well tie
 CwPS PS VSS 8f $ 80 um met1 phase line
 CwPSB PSB VSS 8f $ 80 um met1 phase line
 CwPA PA VSS 8f $ 80 um met1 phase line

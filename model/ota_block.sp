@@ -13,7 +13,7 @@ Rsupply vsupply vdd 0.5
 Vground agsource 0 dc 0.9 ac 0
 Rground agsource ag 100
 xsource ibias vdd 0 ibias_source
-Xbias ibias vbn vbp vcn vcp vntri vptri vdd 0 bias
+Xbias ibias ag vbn vbp vcn vcp vntri vptri vsw vdd 0 bias
 
 * Build loads from 0.1 pF kit MIM units
 .subckt unitcap a b
