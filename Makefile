@@ -11,6 +11,7 @@ JOBS ?= $(shell nproc)
 CROSSING_CONFIG := runs/crossings.toml
 CROSSINGS := $(foreach process,ss ff,$(foreach supply,1v7 1v9,$(foreach temp,cold hot,$(foreach passives,low high,$(process)_$(supply)_$(temp)_$(passives)))))
 CROSSING_BENCHES := testbus clkgen stability bias
+RIPPLE_CROSSINGS := ss_1v7_cold_low ss_1v7_cold_high ss_1v9_cold_low ss_1v9_cold_high
 
 .PHONY: all setup build test logic layout picture typical sim crossings noise sensitivity flow datasheet check clean
 
@@ -83,6 +84,18 @@ crossings: build layout
 		echo "{} $$corner $$status" >> build/crossings/status.txt; \
 		echo "crossings: {} at $$corner finished with status $$status after $$(( $$(date +%s) - start )) s"; \
 	done'
+
+	@# Run the ripple bench at the slow, cold crossings, where the switches' drive is weakest
+	@echo "crossings: ripple at $(words $(RIPPLE_CROSSINGS)) corners, two runs at a time"
+	@printf '%s\n' $(RIPPLE_CROSSINGS) | xargs -P 2 -I{} bash -c 'mkdir -p build/crossings/ripple.{}; \
+		cp -r benches circuit layout measure model rtl runs signoff build/crossings/ripple.{}/; \
+		mkdir -p build/crossings/ripple.{}/build; cp -r build/ctrl.vvp build/layout build/crossings/ripple.{}/build/; \
+		echo "crossings: ripple at {} started"; \
+		start=$$(date +%s); \
+		(cd build/crossings/ripple.{} && signoff sim $(CROSSING_CONFIG) ripple --corner {} --samples 0) > build/crossings/ripple.{}.log 2>&1; \
+		status=$$?; \
+		echo "ripple {} $$status" >> build/crossings/status.txt; \
+		echo "crossings: ripple at {} finished with status $$status after $$(( $$(date +%s) - start )) s"'
 
 	@# Collect the row verdicts
 	@grep -h '^row ' build/crossings/*.log | tee build/crossings/rows.txt

@@ -33,6 +33,10 @@ STARTUP_EXPECTED = {
 STARTUP_CURRENT_BAND = 0.2
 STARTUP_AG_BAND_V = 50e-3
 
+# VSW over AG after start-up, V: one native diode's Vgs, 0.32 to 0.43 V in dev runs of the bias
+# generator alone at tt and at ss and ff, -40 and 85 C, with room either side
+STARTUP_GATE_WINDOW_V = (0.2, 0.55)
+
 
 def half_level(signal):
     """Logic threshold of a phase waveform."""
@@ -361,6 +365,7 @@ def startup(table, corner):
     # Take the final levels
     tail = time >= time[-1] - 1e-6
     vbn = table["vbn"]
+    vsw = table["vsw"]
     # Read both integrators just before the ADC's switch opens and kicks V2
     v1 = sample(time, table["v1"], edges - VOUT_LEAD_S)
     v2 = sample(time, table["v2"], edges - VOUT_LEAD_S)
@@ -369,6 +374,7 @@ def startup(table, corner):
         "v1_offset_mv": 1e3 * (np.mean(v1[-5:]) - ag),
         "v2_offset_mv": 1e3 * (np.mean(v2[-5:]) - ag),
         "vbn_final_v": float(np.mean(vbn[tail])),
+        "vsw_over_ag_v": float(np.mean(vsw[tail])) - ag,
         "idd_final_ua": 1e6 * float(np.mean(idd[-5:])),
     }
 
@@ -379,6 +385,9 @@ def startup(table, corner):
             raise MeasureError(f"{node.upper()} ends {offset:.1f} mV from AG, outside +/-{1e3 * STARTUP_AG_BAND_V:g} mV")
     if not vbn_low <= finals["vbn_final_v"] <= vbn_high:
         raise MeasureError(f"VBN ends at {finals['vbn_final_v']:.4f} V, outside {vbn_low:g} to {vbn_high:g} V at {corner}")
+    gate_low, gate_high = STARTUP_GATE_WINDOW_V
+    if not gate_low <= finals["vsw_over_ag_v"] <= gate_high:
+        raise MeasureError(f"VSW ends {finals['vsw_over_ag_v']:.4f} V over AG, outside {gate_low:g} to {gate_high:g} V")
     if abs(finals["idd_final_ua"] / expected_ua - 1) > STARTUP_CURRENT_BAND:
         raise MeasureError(f"supply current ends at {finals['idd_final_ua']:.1f} uA, more than "
                            f"{STARTUP_CURRENT_BAND:.0%} from {expected_ua:g} uA at {corner}")
@@ -386,6 +395,7 @@ def startup(table, corner):
     # Compare each signal with its own final value
     times = [
         last_exit(time, vbn, finals["vbn_final_v"], 0.01 * abs(finals["vbn_final_v"]), ramp_end),
+        last_exit(time, vsw, np.mean(vsw[tail]), 0.01 * abs(np.mean(vsw[tail])), ramp_end),
         last_exit(edges[1:], idd, np.mean(idd[-5:]), 0.02 * abs(np.mean(idd[-5:])), ramp_end),
         last_exit(edges, v1, np.mean(v1[-5:]), SETTLE_BAND_V, ramp_end),
         last_exit(edges, v2, np.mean(v2[-5:]), SETTLE_BAND_V, ramp_end),

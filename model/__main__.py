@@ -68,9 +68,11 @@ def main():
     mismatch_db = equations.mismatch_sigma_db(CORNER_FREQ, caps, CLOCK, ota["gain"], errors, unit_sigma,
                                               {name: counts[name] for name in ("c_in", "c_fb", "c_c", "c_d", "c_a", "c_b")})
 
-    # Couple the supply through both OTAs and the early switches
-    injection = (equations.switch_charge(oxide, *switches["c_in"]) + equations.switch_charge(oxide, *switches["c_fb"]),
-                 equations.switch_charge(oxide, *switches["c_c"]) + equations.switch_charge(oxide, *switches["c_d"]))
+    # Couple the supply through both OTAs and the early switches' gate level
+    charge = (equations.switch_charge(oxide, *switches["c_in"]) + equations.switch_charge(oxide, *switches["c_fb"]),
+              equations.switch_charge(oxide, *switches["c_c"]) + equations.switch_charge(oxide, *switches["c_d"]))
+    injection = tuple(equations.gate_injection(q, ota["gate_gain"]) for q in charge)
+    gate_db = float(np.interp(np.log(RIPPLE_FREQ), np.log(ota["supply_freq"]), 20 * np.log10(np.abs(ota["gate_gain"]))))
     supply_freq = ota["supply_freq"]
     supply = equations.supply_response(supply_freq, caps, CLOCK, ota["gain"], errors, ota["supply_gain"], injection)
     ota_only = equations.supply_response(supply_freq, caps, CLOCK, ota["gain"], errors, ota["supply_gain"], (0.0, 0.0))
@@ -99,7 +101,7 @@ def main():
     print(f"model: output noise, an estimate: kT/C {ktc_rms * 1e6:.1f} uVrms, OTAs {ota_rms * 1e6:.1f} uVrms, "
           f"sampled OTA input noise {math.sqrt(sampled[0]) * 1e6:.1f} and {math.sqrt(sampled[1]) * 1e6:.1f} uVrms")
     print(f"model: ripple rejection {at_ripple:.1f} dB at 100 kHz, switch charge "
-          f"{injection[0] * 1e15:.2f} and {injection[1] * 1e15:.2f} fC per volt")
+          f"{charge[0] * 1e15:.2f} and {charge[1] * 1e15:.2f} fC per volt of VSW, VSW {gate_db:.1f} dB from VDD")
     print(f"gain_error_db = {abs(model_db - transistor_db):.4f}")
     print(f"model_gain_db = {model_db:.4f}")
     print(f"filter_gain_db = {transistor_db:.4f}")

@@ -127,6 +127,8 @@ def read_ota(folder):
         noise.append(float(np.sum(np.diff(frequency) * (power[1:] + power[:-1]) / 2)))
 
     supply = read_columns(folder / "supply.txt")
+    if "gate" not in supply:
+        raise BlockError(f"{folder / 'supply.txt'}: no gate column")
     return {
         "gm": gm,
         "gain": gm / conductance,
@@ -134,6 +136,7 @@ def read_ota(folder):
         "drive": (inputs, currents),
         "supply_freq": np.real(supply["frequency"]),
         "supply_gain": supply["supply"],
+        "gate_gain": supply["gate"],
         "noise_variance": noise,
     }
 

@@ -207,8 +207,8 @@ def supply_response(freq, caps, clock, gain, errors, ota_supply, injection):
 
     ota_supply(f) is the OTA's input-referred supply gain from its block simulation, so each
     summing node moves by e = G_dd(f) v_dd, and injection = (q1, q2) is the charge per volt of
-    VDD that the early switches leave in each integrator per period. Both OTAs see the same
-    VDD, so every term adds as a phasor.
+    VDD that the early switches leave in each integrator per period, a number or an array over
+    freq. Both OTAs see the same VDD, so every term adds as a phasor.
     """
     system = period_system(caps, gain, errors)
     total = np.zeros(len(freq), dtype=complex)
@@ -220,14 +220,20 @@ def supply_response(freq, caps, clock, gain, errors, ota_supply, injection):
 
 
 def switch_charge(cox, summing, ground):
-    """Charge per volt of VDD that one branch's early switches leave in its integrator.
+    """Charge per volt of the gate level that one branch's early NMOS leave in its integrator.
 
-    A switch's channel holds Cox W L (VDD - V - Vth). The summing-node switch draws its channel
+    A switch's channel holds Cox W L (V_gate - V - Vth). The summing-node switch draws its channel
     from the integrator when it closes and gives half back when it opens, a net +Cox W L/2, and
     the AG switch leaves -Cox W L/2 on the top plate, which the integrator takes next phase.
-    q = Cox (W_s L_s - W_g L_g) / 2 per volt.
+    q = Cox (W_s L_s - W_g L_g) / 2 per volt. The PMOS half of a summing switch turns on with its
+    gate at VSS, so its channel does not depend on the gate level and adds no term.
     """
     return 0.5 * cox * (summing[0] * summing[1] - ground[0] * ground[1])
+
+
+def gate_injection(charge, gate_gain):
+    """Charge per volt of VDD, q G_sw(f), where G_sw is the gate level's supply gain."""
+    return charge * np.asarray(gate_gain)
 
 
 def ktc_variance(caps, temperature):

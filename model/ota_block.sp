@@ -128,11 +128,12 @@ let gout = -i(vheldout)
 wrdata gout.txt gout
 alter vheldout acmag = 0
 
-echo "model: OTA supply gain"
+echo "model: OTA and early-switch gate supply gains"
 alter vsupply acmag = 1
 ac dec 10 1k 2.5meg
 let supply = v(follow)/v(vdd)
-wrdata supply.txt supply
+let gate = v(vsw)/v(vdd)
+wrdata supply.txt supply gate
 alter vsupply acmag = 0
 
 echo "model: OTA noise in each integrating network"

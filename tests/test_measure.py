@@ -501,9 +501,10 @@ def startup_record(slow_node, finals=None):
     time = np.arange(0, 30e-6, 2e-9)
     _, p2 = clock_phases(time)
     supply = np.clip(time / 10e-6, 0, 1) * VDD
-    settle = {"vbn": 12e-6, "idd": 12e-6, "v1": 12e-6, "v2": 12e-6}
+    settle = {"vbn": 12e-6, "vsw": 12e-6, "idd": 12e-6, "v1": 12e-6, "v2": 12e-6}
     settle[slow_node] = 18e-6
-    levels = {"vbn": 0.5 * (VBN_LOW + VBN_HIGH), "idd": 1e-6 * EXPECTED_UA, "v1": AG + 0.004, "v2": AG - 0.008}
+    levels = {"vbn": 0.5 * (VBN_LOW + VBN_HIGH), "vsw": AG + 0.35, "idd": 1e-6 * EXPECTED_UA, "v1": AG + 0.004,
+              "v2": AG - 0.008}
     levels.update(finals or {})
     columns = {"time": time, "vsupply": supply, "p2": p2, "ag": np.full_like(time, AG)}
     for node, level in levels.items():
@@ -515,7 +516,7 @@ def measure_startup(tmp_path, record, corner="tt"):
     return benches.measure("startup", write_wave(tmp_path / "wave.txt", record), corner)
 
 
-@pytest.mark.parametrize("slow_node", ["vbn", "v2"])
+@pytest.mark.parametrize("slow_node", ["vbn", "vsw", "v2"])
 def test_startup_picks_slowest(tmp_path, slow_node):
     figures = measure_startup(tmp_path, startup_record(slow_node))
     assert figures["time_us"] == pytest.approx(8.0, abs=0.25)
@@ -527,6 +528,7 @@ def test_startup_reports_final_levels(tmp_path):
     assert figures["v2_offset_mv"] == pytest.approx(-8, abs=1e-6)
     assert figures["vbn_final_v"] == pytest.approx(0.5 * (VBN_LOW + VBN_HIGH), abs=1e-9)
     assert figures["idd_final_ua"] == pytest.approx(EXPECTED_UA, rel=1e-6)
+    assert figures["vsw_over_ag_v"] == pytest.approx(0.35, abs=1e-9)
 
 
 @pytest.mark.parametrize("node, level", [("v2", VDD), ("v2", 0.0), ("v1", AG + 0.06), ("v1", AG - 0.06)])
@@ -545,6 +547,12 @@ def test_startup_wrong_supply_current_fails(tmp_path, scale):
 def test_startup_vbn_out_of_range_fails(tmp_path, level):
     with pytest.raises(MeasureError, match="VBN ends"):
         measure_startup(tmp_path, startup_record("v1", {"vbn": level}))
+
+
+@pytest.mark.parametrize("level", [AG + 0.19, AG + 0.56, 0.0, VDD])
+def test_startup_gate_level_out_of_range_fails(tmp_path, level):
+    with pytest.raises(MeasureError, match="VSW ends"):
+        measure_startup(tmp_path, startup_record("v1", {"vsw": level}))
 
 
 @pytest.mark.parametrize("corner, message", [(None, "no corner"), ("xx_warm", "no start-up windows")])

@@ -98,6 +98,14 @@ def test_balanced_switches_leave_no_charge():
     assert equations.switch_charge(3e-15, (2, 0.5), (4, 0.5)) == pytest.approx(-1.5e-15)
 
 
+def test_gate_level_scales_the_switch_charge():
+    gains = np.array([0.1, 0.02 + 0.01j])
+    injected = equations.gate_injection(-1.5e-15, gains)
+    assert injected[0] == pytest.approx(-1.5e-16)
+    assert injected[1] == pytest.approx(-3e-17 - 1.5e-17j)
+    assert equations.gate_injection(-1.5e-15, 1.0) == pytest.approx(-1.5e-15)
+
+
 # Noise
 def test_ktc_of_one_branch_by_hand():
     caps = plain_caps(c_fb=0.0, c_c=0.0, c_d=0.0)
@@ -150,6 +158,19 @@ def test_complex_columns_are_joined(tmp_path):
     columns = read_columns(path)
     assert columns["gm"][0] == 2.0 + 0.5j
     assert columns["cin"][0] == 3.0
+
+
+def test_supply_table_without_gate_column_fails(tmp_path):
+    for name, header in (("gm.txt", "frequency gm gm cin cin"), ("gout.txt", "frequency gout gout")):
+        rows = "\n".join(f" {f} 1e-3 0 1e-13 0" if name == "gm.txt" else f" {f} 1e-6 0" for f in (1, 10, 1e6))
+        (tmp_path / name).write_text(f" {header}\n{rows}\n")
+    rows = "\n".join(f" {t} {v} {i}" for t, v, i in ((0, -0.4, 1e-4), (1, 0.0, 0.0), (2, 0.4, -1e-4)))
+    (tmp_path / "drive.txt").write_text(f" time input drive\n{rows}\n")
+    for name in ("noise1.txt", "noise2.txt"):
+        (tmp_path / name).write_text(" frequency onoise_spectrum\n 1 1e-9\n 10 1e-9\n 100 1e-9\n")
+    (tmp_path / "supply.txt").write_text(" frequency supply supply\n 1e3 1e-3 0\n 1e4 1e-3 0\n 1e5 1e-3 0\n")
+    with pytest.raises(BlockError, match="no gate column"):
+        read_ota(tmp_path)
 
 
 def test_ota_without_noise_tables_fails(tmp_path):
