@@ -17,14 +17,27 @@ XMP1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58
 XMP6 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
 XMN6 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA per um, the density of every VBN source
 
-* Make VCN from one cascode finger over a triode level device
-* The pair's drain must sit between its tail, which follows AG down by one
-* input Vgs, and the mirror gate above it. The generator has no AG, so a long
-* lvt device in triode sets that level and follows the tail's rise with
-* temperature, where a copy of the input device would fall.
+* Make YR, a replica of the OTA's tail Y
+* Y stands one follower Vgs under INP, which is AG in the filter, and YR is
+* one finger of the follower at the follower's current density in the same
+* flipped follower, so both levels move alike with process and temperature.
+* The VCN and VNTRI branches return their current through YR, and the shunt
+* takes it, as M8 takes the pairs' tail current in the OTA.
+XMP8 N8 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5 uA, half of M9
+XMP8C DYR VCP N8 VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ half of M10
+XMN8F DYR AG YR VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of M1C at 0.5 uA per um
+XMN8S YR DYR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of M8 at M8's 3.75 uA per um, 7.5 uA
+
+* Make VCN from one cascode finger over a triode level device on YR
+* The pair's drain must sit between its tail Y and the mirror gate above it.
+* The triode device stands on YR, so the pair drains follow the tail and only
+* the triode drop lies between them. XMP2 sits near the edge of saturation at
+* ss, 1.7 V, 85 C (VCN 0.29 V under VDD), and the shorter triode device on the
+* low-impedance YR makes the VCN node stiffer than the 12 um device on VSS
+* did, so VCN takes 29 instead of 41 percent of the supply ripple there.
 XMP2 VCN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5 uA, one cascode finger's share of I0
 XMN2C VCN VCN N2 VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ one finger of M2A at its current
-XMN2A N2 VCN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ puts the pair drains about 0.36 V over the tail, headroom for a sinking input device
+XMN2A N2 VCN YR VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ puts the pair drains about 0.35 V over the tail at tt, headroom for a sinking input device
 
 * Make VCP for the follower cascodes
 XMN3 N3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
@@ -42,14 +55,15 @@ XMP4C VPTRI VPTRI S4R VDD sky130_fd_pr__pfet_01v8 w=42 l=0.25 ad=12.18 as=12.18 
 XMP4A S4R VPTRI VDD VDD sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ six fingers of M4A
 
 * Make VNTRI, the triode limit of both nonlinear mirrors
-* One finger of the mirror-gate clamp sits on a long lvt device in triode, as
-* in the VCN replica, so the clamp holds each mirror gate near the tail level
-* plus the triode device's drop, which limits how deep M4A and M4AN go into
-* triode.
+* The pull-down mirror gate G4N cannot fall below its floor, the tail Y plus
+* the drop of M2AN and M1AN in triode, 0.07 to 0.17 V over Y across the
+* corners. One finger of the mirror-gate clamp stands on a short lvt device in
+* triode on YR, so the clamp and the floor move together with the tail. The
+* clamp on VSS drifted 0.1 V under the floor at ff, -40 C.
 XMP5 N5 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5 uA
 XMP5C VNTRI VCP N5 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode
-XMN5C VNTRI VNTRI S5R VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ one finger of MD
-XMN5A S5R VNTRI VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets the clamp just above the pull-down floor
+XMN5C VNTRI VNTRI S5R VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ one finger of MD
+XMN5A S5R VNTRI YR VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp onset 0.18 V over YR at tt, so G4 stops about 0.1 V over Y at full clamp current
 
 * Make VSW, the early switches' gate level
 * The early switches are native NMOS on AG or a summing node, and a channel charge

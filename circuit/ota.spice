@@ -63,11 +63,14 @@ XMKCN G4N VCN NKN VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3
 * With INP held, a large negative input pulls the pull-up tail X down with
 * INN while the pull-down tail Y stays one Vgs under INP, so G4 could fall
 * further than G4N ever can. MD and MDN hold both gates above VNTRI less one
-* clamp Vgs, just over the level at which Y stops G4N, so both mirrors top out
-* at the same current. VNTRI comes from one finger of this clamp over a triode
-* level device in the bias generator.
-XMD VDD VNTRI G4 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ eight fingers of 2.5, off at rest
-XMDN VDD VNTRI G4N VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ twin of MD
+* clamp Vgs, near the level at which Y stops G4N, so both mirrors top out at
+* about the same current. VNTRI comes from one finger of this clamp over a
+* triode level device on YR, a replica of Y in the bias generator, so the
+* clamp moves with the floor. The pull-up pair, its tail X pulled low, sinks
+* more than the pull-down pair at the same input, and the clamp takes the
+* excess, so the clamp is short: G4 then falls less below G4N for it.
+XMD VDD VNTRI G4 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ eight fingers of 2.5, off at rest, short for a stiff clamp
+XMDN VDD VNTRI G4N VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ twin of MD
 
 * Self-biasing cascode output stage
 * Each PMOS cascode gate sits on its own mirror gate, and the lvt cascode has
