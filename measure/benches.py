@@ -365,16 +365,17 @@ def startup(table, corner):
     # Take the final levels
     tail = time >= time[-1] - 1e-6
     vbn = table["vbn"]
-    vsw = table["vsw"]
     # Read both integrators just before the ADC's switch opens and kicks V2
     v1 = sample(time, table["v1"], edges - VOUT_LEAD_S)
     v2 = sample(time, table["v2"], edges - VOUT_LEAD_S)
+    # Read VSW once a period too, because each early-phase edge draws it down for a few ns
+    vsw = sample(time, table["vsw"], edges - VOUT_LEAD_S)
     ag = float(np.mean(table["ag"][tail]))
     finals = {
         "v1_offset_mv": 1e3 * (np.mean(v1[-5:]) - ag),
         "v2_offset_mv": 1e3 * (np.mean(v2[-5:]) - ag),
         "vbn_final_v": float(np.mean(vbn[tail])),
-        "vsw_over_ag_v": float(np.mean(vsw[tail])) - ag,
+        "vsw_over_ag_v": float(np.mean(vsw[-5:])) - ag,
         "idd_final_ua": 1e6 * float(np.mean(idd[-5:])),
     }
 
@@ -395,7 +396,7 @@ def startup(table, corner):
     # Compare each signal with its own final value
     times = [
         last_exit(time, vbn, finals["vbn_final_v"], 0.01 * abs(finals["vbn_final_v"]), ramp_end),
-        last_exit(time, vsw, np.mean(vsw[tail]), 0.01 * abs(np.mean(vsw[tail])), ramp_end),
+        last_exit(edges, vsw, np.mean(vsw[-5:]), 0.01 * abs(np.mean(vsw[-5:])), ramp_end),
         last_exit(edges[1:], idd, np.mean(idd[-5:]), 0.02 * abs(np.mean(idd[-5:])), ramp_end),
         last_exit(edges, v1, np.mean(v1[-5:]), SETTLE_BAND_V, ramp_end),
         last_exit(edges, v2, np.mean(v2[-5:]), SETTLE_BAND_V, ramp_end),

@@ -99,15 +99,15 @@ flow/run.sh takes rtl/auctra_ctrl.sv through the kit's OpenROAD flow scripts for
 | Block | File | Ports |
 |---|---|---|
 | OTA, two copies | circuit/ota.spice | INP INN OUT VBN VBP VCN VCP VNTRI VPTRI VDD VSS |
-| Cascode bias generator | circuit/bias.spice | IBIAS VBN VBP VCN VCP VNTRI VPTRI VDD VSS |
-| Non-overlapping clock generator | circuit/clkgen.spice | CLK FRZ1 FRZ2 STEP P1 P1B P1E P2 P2B P2E PS PSB PA PAB VBN VDD VSS |
-| Switch and MIM capacitor network | circuit/scnet.spice | VIN AG VG1 V1 VG2 V2 P1 P1B P1E P2 P2B P2E PS PSB PA PAB VDD VSS |
+| Cascode bias generator | circuit/bias.spice | IBIAS AG VBN VBP VCN VCP VNTRI VPTRI VSW VDD VSS |
+| Non-overlapping clock generator | circuit/clkgen.spice | CLK FRZ1 FRZ2 STEP P1 P1B P1E P1EB P2 P2B P2E P2EB PS PSB PA PAB VBN VSW VDD VSS |
+| Switch and MIM capacitor network | circuit/scnet.spice | VIN AG VG1 V1 VG2 V2 P1 P1B P1E P1EB P2 P2B P2E P2EB PS PSB PA PAB VSW VDD VSS |
 | OTA core layout | layout/ota.py | draws build/layout/ota.gds, with every port labelled on metal |
 | Test-bus mux | circuit/testmux.spice | V1 V2 SEL1 SEL2 TBUS VDD VSS |
 | Analog top | circuit/auctra.spice | VIN AG CLK IBIAS FRZ1 FRZ2 SEL1 SEL2 STEP VOUT TBUS VDD VSS |
 | Test-mode controller | rtl/auctra_ctrl.sv | clk rst_n test[1:0] frz1 frz2 sel1 sel2 step |
 
-The clock generator takes VBN for its current-starved delay cells. The network makes its own hold phase for C_H from P2, so C_H (2 pF) loads V2 from about 2 ns after P2 falls, once the ADC has sampled, until P2 rises again. C_L1 is 4.4 pF. The early switches on AG and the summing nodes have no dummies. The unit capacitors of the network are typed out by circuit/gen_scnet.py, which rewrites only the marked section of circuit/scnet.spice. layout/merge.py writes the merged extraction that the benches simulate. Every other line of the circuit files is written by hand.
+The clock generator takes VBN for its current-starved delay cells and VSW for its early-phase drivers. The bias generator makes VSW, the early switches' gate level, one native diode's Vgs over AG, so it does not follow VDD, and it makes the clamp and pair-drain levels of the OTA from a replica of the OTA's tail on AG. The diode sends about 10 uA into the AG pin, which your AG source must sink. Each summing-node switch is a transmission gate of a native NMOS and an lvt PMOS in a well on VSW, driven by P1E or P2E and their complements. The network makes its own hold phase for C_H from P2, so C_H (2 pF) loads V2 from about 2 ns after P2 falls, once the ADC has sampled, until P2 rises again. C_L1 is 4.4 pF. The early switches on AG and the summing nodes have no dummies. The unit capacitors of the network are typed out by circuit/gen_scnet.py, which rewrites only the marked section of circuit/scnet.spice. layout/merge.py writes the merged extraction that the benches simulate. Every other line of the circuit files is written by hand.
 
 ## Filter model
 
