@@ -46,10 +46,10 @@ XMP3C VCP VCP S3R VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.2 ad=0.464 as=0.464 pd=3
 XMP3A S3R VCP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow, puts M4AN well into saturation
 
 * Make VPTRI from six fingers of the nonlinear mirrors
-* Both mirrors rest at I0 plus the 3.75 uA floor, 0.729 uA a finger, and the
+* Both mirrors rest at I0 plus the 3.5 uA floor, 0.708 uA a finger, and the
 * replica carries six fingers' share, so M4A and M4AN sit at the replica's
 * edge of saturation at every corner. A replica error moves both mirrors alike.
-XMN4 N4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.75 l=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ 4.375 uA, six fingers' share
+XMN4 N4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=1 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ 4.25 uA, six fingers' share
 XMN4C VPTRI VCN N4 VSS sky130_fd_pr__nfet_01v8 w=1.75 l=0.5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ cascode
 XMP4C VPTRI VPTRI S4R VDD sky130_fd_pr__pfet_01v8 w=42 l=0.25 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ six fingers of M4C
 XMP4A S4R VPTRI VDD VDD sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ six fingers of M4A

@@ -44,7 +44,7 @@ XM4C G4 VPTRI S4 VDD sky130_fd_pr__pfet_01v8 w=84 l=0.25 ad=24.36 as=24.36 pd=16
 XM4B1 FU G4 VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.25 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ copy of M4A
 XM4B2 FU G4 VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.25 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ copy of M4A
 XM4B3 FU G4 VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.25 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ copy of M4A
-XMK NK VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 3.75 uA floor, so the mirror never turns off and its input pole stays high
+XMK NK VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 3.5 uA floor, so the mirror never turns off and its input pole stays high
 XMKC G4 VCN NK VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ cascode for supply rejection
 
 * Pull-down nonlinear mirror, a device-for-device copy of the pull-up mirror
@@ -56,7 +56,7 @@ XM4CN G4N VPTRI S4N VDD sky130_fd_pr__pfet_01v8 w=84 l=0.25 ad=24.36 as=24.36 pd
 XM4BN1 FB G4N VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.25 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ copy of M4AN
 XM4BN2 FB G4N VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.25 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ copy of M4AN
 XM4BN3 FB G4N VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.25 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ copy of M4AN
-XMKN NKN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ twin of MK
+XMKN NKN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ twin of MK
 XMKCN G4N VCN NKN VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ twin of MKC
 
 * Clamp both mirror gates at one level
