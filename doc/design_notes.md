@@ -823,3 +823,94 @@ layout/ota.py's device table follows the new circuit, with the mirrors interdigi
 | as the third, shunts at both ends of the input row (drawn) | 2078 | 244.8 | 26.8, 25.9 | 59.02 |
 
 With every wiring capacitor removed from a copy of the extraction the margin was 63.67 degrees, so the wiring costs about 4.7 degrees, and most of G4's 26 fF lies in the mirror's own gate poly and strips. The circuit gave the last degree: the floor went from 2.5 to 3.75 uA, which raises the mirror inputs' pole, and the drawn core then gave 61.79 degrees at ff_hot and 60.32 dB of gain at ss_hot (`signoff run signoff/ota.toml -j 1`, dev run, SIGNOFF PASS).
+
+## Supply rejection by construction
+
+The symmetric OTA brought the ripple row under its limit at slow and cold, 39.31 dB at ss_cold and 39.90 dB at ss, 1.7 V, -40 C with the passives low. The network had held the switches' supply term down by balancing the AG switch's channel charge against the summing switch's at a 2 to 1 size ratio, a balance that holds near tt and not for slow, cold NMOS. The term is now removed instead of balanced.
+
+### Ripple paths at slow and cold
+
+scripts/ripple_paths.py copies a tree, moves one group of blocks onto a clean DC rail at the corner's supply (a `.global` source in the copy's deck), and runs the ripple bench on each copy. The table below was made on the circuits of commit eef9807 with `python3 scripts/ripple_paths.py --source <checkout of eef9807> --jobs 6` (dev runs, extracted OTA, `--samples 0`).
+
+| Path on a clean supply | ss_cold, dB | ss_1v7_cold_low, dB |
+|---|---|---|
+| none, as built | 39.31 | 39.90 |
+| clock generator | 45.37 | 45.27 |
+| OTA1 | 40.45 | 40.74 |
+| OTA2 | 41.92 | 42.24 |
+| both OTAs | 44.06 | 43.86 |
+| bias generator | 34.37 | 34.87 |
+| switch network (wells, bulks and the hold-phase logic) | 38.58 | 39.73 |
+| test-bus mux | 39.54 | 39.31 |
+| early-phase drivers only (P1E and P2E) | 37.22 | 36.90 |
+
+The clock generator is the largest single path, and the two OTAs together the next. The bias generator alone on a clean rail makes things worse, because its VDD-referred lines are meant to follow the rail that the OTAs' PMOS sources sit on. Holding only the early-phase drivers' high level fixed also made things worse: the early switches' supply term had been cancelling part of another supply term of the clock path, which is the one-corner balance that the review found. The repair therefore had to take the early switches' charge out of the supply altogether, including the part that the balance had hidden, and the OTA's own supply paths were taken in hand at the same time (below).
+
+### The early switches' gate level
+
+The early phases P1E and P2E and their new complements P1EB and P2EB now swing from VSS to VSW instead of VDD. The bias generator makes VSW as one native diode's Vgs over AG (nfet_03v3_nvt, 1.5 by 0.9 um, the switches' own device and body), fed with about 10 uA from a 24 by 4 um lvt PMOS on VBP, and decoupled by 1.6 pF of MIM. The native switches' overdrive at AG is then the diode's own, and VSW follows VDD only through the long source's output conductance. The early drivers in the clock generator take their PMOS sources from VSW, and their inputs still swing to VDD, which holds those PMOS off. The diode's current returns through the AG pin.
+
+| Figure, dev runs of the bias generator alone | tt | ss, -40 C, 1.7 V | ss, 85 C, 1.7 V | ff, -40 C, 1.9 V | ff, 85 C, 1.9 V |
+|---|---|---|---|---|---|
+| VSW, V | 1.275 | 1.331 | 1.300 | 1.255 | 1.223 |
+| VSW under VDD, V | 0.525 | 0.369 | 0.400 | 0.645 | 0.677 |
+| VSW against VDD at 100 kHz, dB | -34.6 | -32.2 | -29.0 | -37.2 | -35.9 |
+
+Two other sources were tried first (dev runs of the bias generator alone): a native follower from VDD with its gate on a diode over AG gave VSW only 0.15 to 0.22 V over AG and -22 to -27 dB, because the follower's own Vgs rises with its body effect, and a cascode on VCP under the long source went into triode for want of headroom and gave -23 dB at ss_hot.
+
+The start-up bench now holds VSW at its final level, between 0.2 and 0.55 V over AG, read once a period just before P2 falls, because each early-phase edge draws VSW down by about 35 mV for a few ns. At tt it ends 0.373 V over AG (dev run).
+
+The ripple bench with the new gate drive and the transmission-gate summing switches (commit 29f5600, old OTA, dev runs) gave 48.78 dB at ss_cold, 50.82 dB at tt and 44.03 dB at ff_hot, against 39.31 dB at ss_cold before. With the OTA of the next sections as well, it gave 49.34, 47.20, 51.10 and 44.18 dB at ss_cold, ss_hot, tt and ff_hot (dev runs, commit 6ccc52e).
+
+The filter model's supply term follows the change: the early NMOS switches' charge per volt of gate level is multiplied by VSW's supply gain, which the model's OTA deck now reads from the bias generator at the corner, and the PMOS halves add no term, since they turn on with their gates at VSS. The model's ripple estimate at tt went from 43.88 dB to 68.01 dB, far above the transistors' 51.10 dB, so a supply path that the model does not hold (for example the clock edges' timing, which moves with VDD) now sets the transistor figure.
+
+### The clamp tracks the floor
+
+The pull-down mirror gate G4N cannot fall below its floor, the OTA's tail Y one follower Vgs under AG plus the triode drop of M2AN and M1AN. The clamp level VNTRI and the pair-drain level VCN both stood on long lvt triode devices on VSS, so at ff and -40 C the clamp sat 0.1 V under the floor and the pull-up mirror delivered more than the pull-down mirror (static drive ratio 1.465 at 0.4 V). The bias generator now makes YR, a copy of the tail, with one finger of the follower M1C (lvt 5 by 0.5 um, gate on AG) at M1C's current density and half of the shunt M8, and both triode devices stand on YR, so the clamp, the pair drains and the floor move together. The clamp devices MD and MDN are 0.25 um long, because at 0.4 V the pull-up pair sinks about twice the pull-down pair's current and the clamp takes the difference with a smaller fall of G4 when it is short. YR equals Y within 1 mV at tt.
+
+| Attempt (dev runs, private copies, 29f5600) | Finding |
+|---|---|
+| XMP2 (VCN's source) 4 by 4 um | VCN ripple 0.134 V/V and 85.5 dB of OTA supply rejection at ss_1v7_hot_low, but only 1.8 uA from VBP and the pair drains 0.12 V lower at tt |
+| XMP2 6 by 4 um | 57.1 dB; the headroom, not the length, sets VCN's ripple |
+| tail replica YR with VCN's triode device L = 3 um and VNTRI's L = 2 um on it | clamp too high, 135 uA at 0.1 V at ss_hot; ratio 1.303 at ff_1v7_cold |
+| VNTRI's triode device L = 4 um | 64 to 82 uA at 0.1 V at ss; the clamp cuts the small-signal drive |
+| VNTRI L = 1 um on YR, VCN on VSS or on YR at L = 3 um | ratio 1.391 or 1.327 at ff_1v7_cold |
+| VNTRI L = 1.5 um, VCN L = 3 um or 4 um | ratio 1.310 or 1.262 at ff_1v7_cold |
+| MD, MDN and the VNTRI clamp finger at L = 0.25 um, VNTRI L = 1.5 um | ratio 1.249 or 1.206, but 276 or 285.5 uA sunk at 0.4 V at ss_cold |
+| MD and MDN 30 by 0.25 um | ratio 1.177 to 1.187, 267 to 284 uA sunk at ss_cold; dropped |
+| MD and MDN 20 by 0.25 um, VNTRI L = 1.25 um, VCN L = 4 um on YR | adopted |
+
+The drive bench with the adopted circuit (extracted OTA, dev runs; the bench holds no capacitor, so each pair of passive crossings gives one result):
+
+| Corner or crossings | Ratio at 0.1 V | Ratio at 0.4 V, before | Ratio at 0.4 V, after | Sunk at 0.4 V, uA |
+|---|---|---|---|---|
+| tt | 1.007 | 1.219 | 1.131 | 510.2 |
+| ss_hot, ss_1v7_hot | 0.995 | 1.123 | 1.095 | 327.0 |
+| ss_cold, ss_1v7_cold | 1.015 | 1.241 | 1.139 | 301.2 |
+| ff_hot, ff_1v9_hot | 0.994 | 1.253 | 1.162 | 696.3 |
+| ss_1v9_cold | 1.023 | 1.169 | 1.105 | 610.1 |
+| ss_1v9_hot | 0.992 | 1.111 | 1.100 | 550.4 |
+| ff_1v7_cold | 1.024 | 1.465 | 1.217 | 412.9 |
+| ff_1v7_hot | 0.997 | 1.261 | 1.151 | 432.6 |
+| ff_1v9_cold | 1.030 | 1.342 | 1.163 | 807.0 |
+
+The clamp is still a source follower, so at ff and -40 C G4 stops about 45 mV under G4N (0.385 against 0.429 V), and the sunk current at 0.4 V at ss_cold holds its 300 uA row by about 1 uA. A higher clamp would cost that current, and a lower one the ratio at ff and -40 C.
+
+### The OTA's own supply rejection
+
+A private copy of the ota bench put an AC source between each bias line and the OTAs, one at a time, and read each line's own ripple with AC on VDD, at 100 kHz at ss_1v7_hot_low (commit 29f5600):
+
+| Line | Ripple on the line, V/V | Output's sensitivity to the line, mV/V | Product, mV/V |
+|---|---|---|---|
+| VBP | 0.984 | 10.94 | referred to VDD, as designed |
+| VCN | 0.411 | 3.81 | 1.56 |
+| VCP | 0.935 | 0.90 | referred to VDD |
+| VPTRI | 0.983 | 0.54 | referred to VDD |
+| VNTRI | 0.133 | 0.005 | 0.0007 |
+| VBN | 0.015 | 1.30 | 0.02 |
+
+The total was 1.10 mV/V (59.15 dB). VCN, a line referred to VSS, carried 41 percent of the supply ripple, because it stood 0.29 V under VDD and its source XMP2 was near the edge of saturation. On YR the VCN node is stiffer, its ripple falls to 0.288 V/V, and the row rises to 63.92 dB there. Every locked corner and crossing is now at least 63.9 dB (ota bench, dev runs, extracted OTA), and the planted fault on VCN's triode device (tests/faults/vcn_level_gate.patch) drives VCN to VDD and takes the row to 48.3 to 52.0 dB at the four corners, so the fault is judged again.
+
+### Noise
+
+The OTA changes above raised the OTA's output noise in its integrating network from 238.12 to 238.64 uVrms (`make noise`, dev runs), and the model's estimate at tt from 287.69 uVrms (commit eef9807) to 288.39 uVrms (dev runs of the model bench). A copy with the clamp devices back at 0.5 um gave 238.43 uVrms, so they account for less than half of the rise and the bias generator's changes for the rest. The floor sources MK and MKN give about 18 percent of the OTA's noise power, so the floor went from 3.75 to 3.5 uA (MK and MKN 1.4 um wide, and the VPTRI replica's source 1.7 um, so the replica still carries six fingers' share of the mirrors' current). The OTA's noise fell to 236.07 uVrms, while the extracted core's least loop margin at ff_hot went from 61.56 to 61.23 degrees and its gain at ss_hot from 60.33 to 60.68 dB (`signoff run signoff/ota.toml -j 1`, dev run, SIGNOFF PASS). The drive currents moved by less than 3 uA.
