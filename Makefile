@@ -12,6 +12,7 @@ CROSSING_CONFIG := runs/crossings.toml
 CROSSINGS := $(foreach process,ss ff,$(foreach supply,1v7 1v9,$(foreach temp,cold hot,$(foreach passives,low high,$(process)_$(supply)_$(temp)_$(passives)))))
 CROSSING_BENCHES := testbus clkgen stability bias
 RIPPLE_CROSSINGS := ss_1v7_cold_low ss_1v7_cold_high ss_1v9_cold_low ss_1v9_cold_high
+CROSSING_JOBS ?= 2
 
 .PHONY: all setup build test logic layout picture typical sim crossings noise sensitivity flow datasheet check clean
 
@@ -75,8 +76,8 @@ sim: build
 crossings: build layout
 	@rm -rf build/crossings
 	@mkdir -p build/crossings
-	@echo "crossings: $(words $(CROSSING_BENCHES)) benches at $(words $(CROSSINGS)) corners, two runs at a time"
-	@printf '%s\n' $(CROSSING_BENCHES) | xargs -P 2 -I{} bash -c 'for corner in $(CROSSINGS); do \
+	@echo "crossings: $(words $(CROSSING_BENCHES)) benches at $(words $(CROSSINGS)) corners, $(CROSSING_JOBS) runs at a time"
+	@printf '%s\n' $(CROSSING_BENCHES) | xargs -P $(CROSSING_JOBS) -I{} bash -c 'for corner in $(CROSSINGS); do \
 		echo "crossings: {} at $$corner started"; \
 		start=$$(date +%s); \
 		signoff sim $(CROSSING_CONFIG) {} --corner $$corner --samples 0 > build/crossings/{}.$$corner.log 2>&1; \
@@ -86,8 +87,8 @@ crossings: build layout
 	done'
 
 	@# Run the ripple bench at the slow, cold crossings, where the switches' drive is weakest
-	@echo "crossings: ripple at $(words $(RIPPLE_CROSSINGS)) corners, two runs at a time"
-	@printf '%s\n' $(RIPPLE_CROSSINGS) | xargs -P 2 -I{} bash -c 'mkdir -p build/crossings/ripple.{}; \
+	@echo "crossings: ripple at $(words $(RIPPLE_CROSSINGS)) corners, $(CROSSING_JOBS) runs at a time"
+	@printf '%s\n' $(RIPPLE_CROSSINGS) | xargs -P $(CROSSING_JOBS) -I{} bash -c 'mkdir -p build/crossings/ripple.{}; \
 		cp -r benches circuit layout measure model rtl runs signoff build/crossings/ripple.{}/; \
 		mkdir -p build/crossings/ripple.{}/build; cp -r build/ctrl.vvp build/layout build/crossings/ripple.{}/build/; \
 		echo "crossings: ripple at {} started"; \

@@ -1,7 +1,7 @@
 Auctra design review
 ====================
 
-The plan was reviewed before design work by readers who had taken no part in it and who worked concrete cases through it by hand. Each finding below was checked against the plan's own equations, and the plan was changed without easing any limit of the specification. A second reading of the plan, also by hand and without simulation, gave cases 12 and 13. Cases 14 to 20 come from a reading of the filter as first built, on the schematic at every corner, by a reviewer who had no part in it, and each was checked by rerunning the bench named. Cases 21 to 25 come from a reading of the finished build, with the OTA drawn and extracted, against the specification, the reference OTA paper and the plan. The last column names the bench or run that covers each case, and every figure in the fixes comes from the CI run of commit 4716583 unless a design note is named.
+The plan was reviewed before design work by readers who had taken no part in it and who worked concrete cases through it by hand. Each finding below was checked against the plan's own equations, and the plan was changed without easing any limit of the specification. A second reading of the plan, also by hand and without simulation, gave cases 12 and 13. Cases 14 to 20 come from a reading of the filter as first built, on the schematic at every corner, by a reviewer who had no part in it, and each was checked by rerunning the bench named. Cases 21 to 25 come from a reading of the finished build, with the OTA drawn and extracted, against the specification, the reference OTA paper and the plan. Cases 26 to 29 come from a reading of the rebuilt, symmetric OTA, with a CI run and the settle and ripple benches at the crossings. The last column names the bench or run that covers each case, and every figure in the fixes comes from the CI run of commit 4716583 unless a design note is named.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,23 @@ The plan was reviewed before design work by readers who had taken no part in it 
      - minor (stretch row)
      - A table of OTA2's output noise by device, from .noise in its integrating network, is kept in the design notes for the previous and the adopted OTA. The input and follower devices give about half the power in both. The model's estimate at tt rose 2 percent, from 281.4 to 287.7 uVrms, because the floor sources that hold the mirror inputs' pole high add their own noise. The stretch row stays open.
      - model bench, stretch row noise; noise tables in the design notes
+   * - 26
+     - Supply ripple rejection misses at slow and cold: 39.31 dB at ss_cold and 39.90 dB at ss, 1.7 V, -40 C with the passives low, against 40 dB. The network held the switches' supply-dependent charge down by one size ratio between the AG and summing switches, a balance that holds near tt and not for slow, cold NMOS.
+     - critical
+     - A table of the ripple with one block at a time on a clean rail chose the repair (design notes, supply rejection by construction). The early phases and their complements now swing to VSW, one native diode's Vgs over AG made in the bias generator, which follows VDD by -29 to -37 dB at 100 kHz, so the early switches' channel charge and gate kick no longer carry the supply. The ripple bench gave 49.34 dB at ss_cold, 47.20 at ss_hot, 51.10 at tt and 44.18 at ff_hot (dev runs). The start-up bench holds VSW's final level.
+     - ripple bench, rows ripple_rejection and ripple_rejection_mismatch; ripple at the four ss, -40 C crossings in make crossings; start-up bench
+   * - 27
+     - Each summing switch is a native NMOS alone, so the falling step's charge reaches the summing node more weakly: VG2 moves 339 mV below AG on the rising step and 286 mV above it on the falling step at ff, 1.7 V, -40 C, and the settle ratio is 1.20 at tt and 1.27 to 1.40 at the four ff, -40 C crossings.
+     - major
+     - Each summing switch is a transmission gate of the native NMOS and an lvt PMOS in a well on VSW, driven by P1E or P2E and their complements, 1.1 to 1.7 kOhm from 0.3 to 1.5 V at the locked corners. The excursions are now 327 and 299 mV, and with a symmetric behavioural OTA the summing path gives a ratio of 0.98 to 1.02. With the clamp of case 28 the settle ratio is 1.111 at tt and 1.135 at ff, 1.7 V, -40 C with the passives high (dev runs).
+     - settle bench, rows slew_ratio and slew_ratio_mismatch; the crossings configuration; the excursion table in the design notes
+   * - 28
+     - At ff and -40 C the clamp level sits 0.1 V under the pull-down floor, so the pull-up mirror delivers more: the static drive ratio at 0.4 V is 1.25 at ff_hot and up to 1.465 at the ff, -40 C crossings. The clamp level came from a long lvt triode device on VSS and the floor from the input device's Vgs under AG.
+     - major
+     - The bias generator makes YR, a copy of the OTA's tail on AG from one follower finger at the follower's current density, and the clamp's and the pair drains' triode devices stand on it, so the clamp and the floor move together. The clamp devices are 0.25 um long. The drive ratio at 0.4 V is now 1.095 to 1.217 at the four corners and 16 crossings (dev runs).
+     - drive bench, rows ota_drive_ratio and ota_drive_ratio_mismatch at every corner and crossing
+   * - 29
+     - The planted model fault judges nothing, because its row, the OTA's own supply rejection, misses without the fault: 59.96 dB at ss_hot and 57.32 dB at ss, 1.7 V, 85 C with the passives low.
+     - major
+     - VCN, a line referred to VSS, carried 41 percent of the supply ripple, because its source stood near the edge of saturation. On YR its node is stiffer, and the row is at least 63.9 dB at every corner and crossing (ota bench, dev runs). The fault drives VCN to VDD and takes the row to 48.3 to 52.0 dB at the four corners.
+     - ota bench, row ota_supply_rejection at every corner and crossing; faults check, fault_circuit_model

@@ -20,15 +20,15 @@ PLATEAU_BAND_V = 1e-3
 
 # Start-up windows at each corner: supply current in uA, lowest and highest VBN in V
 # The currents come from `signoff sim signoff/auctra.toml supply --corner CORNER` and the VBN
-# levels from `signoff sim signoff/auctra.toml bias --corner CORNER`, both on the schematic of
-# the repaired OTA and the rebuilt clock generator. VBN may move 30 mV either way, about twice
-# the shift that a 20 percent change of IBIAS gives at tt. Rerun and update these rows whenever
-# the OTA, the bias generator, the clock generator or the fixture changes.
+# levels from `signoff sim signoff/auctra.toml bias --corner CORNER`, both with the extracted OTA,
+# its tail replica and the early switches on VSW. VBN may move 30 mV either way,
+# about twice the shift that a 20 percent change of IBIAS gives at tt. Rerun and update these
+# rows whenever the OTA, the bias generator, the clock generator or the fixture changes.
 STARTUP_EXPECTED = {
-    "tt": (218.4, 0.693, 0.753),
-    "ss_hot": (213.5, 0.687, 0.747),
-    "ss_cold": (188.3, 0.735, 0.795),
-    "ff_hot": (246.6, 0.658, 0.718),
+    "tt": (204.2, 0.693, 0.753),
+    "ss_hot": (197.2, 0.687, 0.747),
+    "ss_cold": (175.2, 0.735, 0.795),
+    "ff_hot": (235.8, 0.658, 0.718),
 }
 STARTUP_CURRENT_BAND = 0.2
 STARTUP_AG_BAND_V = 50e-3

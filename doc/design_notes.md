@@ -864,6 +864,34 @@ The ripple bench with the new gate drive and the transmission-gate summing switc
 
 The filter model's supply term follows the change: the early NMOS switches' charge per volt of gate level is multiplied by VSW's supply gain, which the model's OTA deck now reads from the bias generator at the corner, and the PMOS halves add no term, since they turn on with their gates at VSS. The model's ripple estimate at tt went from 43.88 dB to 68.01 dB, far above the transistors' 51.10 dB, so a supply path that the model does not hold (for example the clock edges' timing, which moves with VDD) now sets the transistor figure.
 
+### Summing paths that conduct alike both ways
+
+Each summing-node switch was a native NMOS alone, whose drive is VSW (before, VDD) less the lower of its terminals, so the falling step's charge, which pushes the top plate above AG, reached the summing node more weakly than the rising step's. Each summing switch is now a transmission gate: the native NMOS (2 by 0.5 um) on P1E or P2E, and an lvt PMOS (4 by 0.35 um) on P1EB or P2EB in a well on VSW. A probe of the gate's 10 mV resistance with VSW from the bias generator (`python3 scripts/switch_probe.py`, dev runs) gave 1.1 to 1.7 kOhm from 0.3 to 1.5 V at tt, ss_hot, ss_cold and ff_hot, and 0.74 to 1.19 kOhm at ff_1v7_cold_high. The PMOS turns on with its gate at VSS, so its channel charge does not depend on VSW either, and its well on VSW keeps its junctions off VDD.
+
+scripts/settle_paths.py copies a tree, makes its settle deck also write VG2 and the stimulus plates, and prints the excursions of both steps with the settle figures (`python3 scripts/settle_paths.py --tree before=<checkout of eef9807> --tree after=. --corners tt,ff_1v7_cold_high`, dev runs). The static ratios come from the drive bench at the same corner.
+
+| Circuit | Corner | VG2 below AG, rising step, mV | VG2 above AG, falling step, mV | Settle slews, V/us | Settle ratio | Static ratio at 0.1 V and 0.4 V |
+|---|---|---|---|---|---|---|
+| before (eef9807) | tt | 341 | 290 | 202.5, 168.5 | 1.202 | 1.014, 1.218 |
+| before (eef9807) | ff_1v7_cold_high | 339 | 286 | 174.7, 124.8 | 1.400 | 1.188, 1.465 |
+| transmission gates, previous OTA (29f5600) | tt | 328 | 302 | 197.9, 169.7 | 1.166 | 1.014, 1.218 |
+| transmission gates, previous OTA (29f5600) | ff_1v7_cold_high | 327 | 302 | 169.7, 124.8 | 1.359 | 1.188, 1.465 |
+| transmission gates and the OTA below (d7821a2) | tt | 328 | 302 | 167.7, 150.9 | 1.111 | 1.007, 1.132 |
+| transmission gates and the OTA below (d7821a2) | ff_1v7_cold_high | 327 | 299 | 113.3, 99.8 | 1.135 | 1.024, 1.217 |
+
+The transmission gate brings the two excursions from about 52 to 26 mV apart. With OTA2 replaced by an odd behavioural transconductor and the stimulus's signal-side gates made ideal (the script's diagnostic variants `symmetric-ota` and `ideal-signal-switches`), the summing path alone gives a ratio of 0.977 to 1.017 at tt, ss_hot, ff_hot and ff_1v7_cold_high. With the real stimulus gates it gives 1.044 to 1.053, because the stimulus's signal-side gate (a copy of the network's) has 0.19 kOhm at 0.3 V and 0.41 kOhm at 1.5 V. With the real OTA the settle ratio lies between the OTA's own static ratios at 0.1 V and 0.4 V at all 20 corners, so the OTA sets what remains. The attempts on the network (dev runs, private copies):
+
+| Attempt | tt ratio | ff_1v7_cold_high ratio | Finding |
+|---|---|---|---|
+| summing PMOS 6 or 8 um, symmetric transconductor | | | 0.996 to 1.055 and 0.992 to 1.076 over four corners, against 1.019 to 1.053 at 4 um; the corners move apart, so 4 um stays |
+| every summing gate on VG2 four times wider, stimulus too | 1.186 | 1.390 | settling 41.2 and 35.1 ns and a larger tail, from the wider wells on VSW; dropped |
+| stimulus fed from 10 Ohm | 1.157 | 1.377 | the source does not set the ratio |
+| signal-side PMOS 24 um in the network and the stimulus, P1B and P2B drivers doubled | 1.156 | 1.341 | evens the signal-side gate but moves the ratio by only 0.02 and doubles the P1B and P2B load that the ripple row depends on; not adopted |
+
+The OTA's clamp (next section) then brought the ff, -40 C crossings from 1.27 to 1.38 down to 1.11 to 1.16 (settle bench, dev runs at 6a3876f).
+
+The clock generator's bench loads each early phase with 0.2 pF, about four times the network's gates, and there the early phases' rise is the slowest edge, 1.75 to 5.67 ns at the 20 corners, because the last part of the edge waits for the 10 uA source to refill VSW's store. In the settle bench VSW dips about 30 mV at each rise of P2E and recovers within about 30 ns. The gaps (5.96 to 14.27 ns) and the advance (at least 1.32 ns) hold at every corner and crossing (clkgen bench, dev runs).
+
 ### The clamp tracks the floor
 
 The pull-down mirror gate G4N cannot fall below its floor, the OTA's tail Y one follower Vgs under AG plus the triode drop of M2AN and M1AN. The clamp level VNTRI and the pair-drain level VCN both stood on long lvt triode devices on VSS, so at ff and -40 C the clamp sat 0.1 V under the floor and the pull-up mirror delivered more than the pull-down mirror (static drive ratio 1.465 at 0.4 V). The bias generator now makes YR, a copy of the tail, with one finger of the follower M1C (lvt 5 by 0.5 um, gate on AG) at M1C's current density and half of the shunt M8, and both triode devices stand on YR, so the clamp, the pair drains and the floor move together. The clamp devices MD and MDN are 0.25 um long, because at 0.4 V the pull-up pair sinks about twice the pull-down pair's current and the clamp takes the difference with a smaller fall of G4 when it is short. YR equals Y within 1 mV at tt.
