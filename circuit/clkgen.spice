@@ -34,10 +34,15 @@ Xp1eb_n P1EB P1E VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 Xp1eb_p P1EB P1E VSW VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ off while P1E sits at VSW
 
 * Delay the fall of phase 1 behind the early phase
+* Lead by 4.4 to 11 ns over the corners (6.6 ns at tt), so the early switches' kick has
+* settled on V1 and V2 before the signal-side switches and the ADC open. With a lead under 2 ns
+* the kick fell on the benches' sampling instant, 2 ns before P2 falls, at some mismatch draws,
+* and the clock generator's supply-dependent delay then moved the sampled value with VDD.
 Xlag1_p lag1 request1_bar VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast rise, no advance needed
 Xlag1_n lag1 request1_bar lag1_tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only, the tail sets the current
 Xlag1_tail lag1_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 2 uA, sets the advance
 Cwlag1 lag1 VSS 1f $ 10 um of met1
+Xlag1_cap lag1 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF, sets the advance with the tail
 
 * Sharpen the delayed request in two steps
 Xlag1_bar_n lag1_bar lag1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
@@ -77,11 +82,12 @@ Xp2e_p P2E request2_bar VSW VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.
 Xp2eb_n P2EB P2E VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the summing gates' PMOS halves
 Xp2eb_p P2EB P2E VSW VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ off while P2E sits at VSW
 
-* Delay the fall of phase 2 behind the early phase
+* Delay the fall of phase 2 behind the early phase, as for phase 1
 Xlag2_p lag2 request2_bar VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast rise, no advance needed
 Xlag2_n lag2 request2_bar lag2_tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only, the tail sets the current
 Xlag2_tail lag2_tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 2 uA, sets the advance
 Cwlag2 lag2 VSS 1f $ 10 um of met1
+Xlag2_cap lag2 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF, sets the advance with the tail
 
 * Sharpen the delayed request in two steps
 Xlag2_bar_n lag2_bar lag2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width

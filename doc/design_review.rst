@@ -140,7 +140,7 @@ The plan was reviewed before design work by readers who had taken no part in it 
    * - 26
      - Supply ripple rejection misses at slow and cold: 39.31 dB at ss_cold and 39.90 dB at ss, 1.7 V, -40 C with the passives low, against 40 dB. The network held the switches' supply-dependent charge down by one size ratio between the AG and summing switches, a balance that holds near tt and not for slow, cold NMOS.
      - critical
-     - A table of the ripple with one block at a time on a clean rail chose the repair (design notes, supply rejection by construction). The early phases and their complements now swing to VSW, one native diode's Vgs over AG made in the bias generator, which follows VDD by -29 to -37 dB at 100 kHz, so the early switches' channel charge and gate kick no longer carry the supply. The ripple bench gave 49.34 dB at ss_cold, 47.20 at ss_hot, 51.10 at tt and 44.18 at ff_hot (dev runs). The start-up bench holds VSW's final level.
+     - A table of the ripple with one block at a time on a clean rail chose the repair (design notes, supply rejection by construction). The early phases and their complements now swing to VSW, one native diode's Vgs over AG made in the bias generator, which follows VDD by -29 to -37 dB at 100 kHz, so the early switches' channel charge and gate kick no longer carry the supply. The early switches' turn-off then moved up to the benches' sampling instant at some mismatch draws (28.3 dB at one), so each phase now falls 4.4 to 11 ns behind its early phase, and under mismatch the row gave 49.13 to 51.62 dB at tt (dev run). The start-up bench holds VSW's final level.
      - ripple bench, rows ripple_rejection and ripple_rejection_mismatch; ripple at the four ss, -40 C crossings in make crossings; start-up bench
    * - 27
      - Each summing switch is a native NMOS alone, so the falling step's charge reaches the summing node more weakly: VG2 moves 339 mV below AG on the rising step and 286 mV above it on the falling step at ff, 1.7 V, -40 C, and the settle ratio is 1.20 at tt and 1.27 to 1.40 at the four ff, -40 C crossings.

@@ -892,6 +892,12 @@ The OTA's clamp (next section) then brought the ff, -40 C crossings from 1.27 to
 
 The clock generator's bench loads each early phase with 0.2 pF, about four times the network's gates, and there the early phases' rise is the slowest edge, 1.75 to 5.67 ns at the 20 corners, because the last part of the edge waits for the 10 uA source to refill VSW's store. In the settle bench VSW dips about 30 mV at each rise of P2E and recovers within about 30 ns. The gaps (5.96 to 14.27 ns) and the advance (at least 1.32 ns) hold at every corner and crossing (clkgen bench, dev runs).
 
+### The early kick fell on the sampling instant
+
+The first ripple run under mismatch with the gate drive on VSW gave 28.30 to 51.71 dB over the eight samples at tt, three of them under 40 dB (dev run of `signoff sim signoff/auctra.toml ripple --corner tt -j 4` at d7821a2). A rerun of sample 8 that also wrote VG2, VSW and the controller's outputs showed OTA2 settled and every control line quiet, but VG2 and VOUT at the benches' sampling instant, 2 ns before P2 falls, moving with VDD by about 0.065 V/V and jumping by up to 1 mV from one period to the next. The early switches opened 1.75 ns before P2 fell in the nominal run and 2.0 ns before it in sample 8, so the sample fell on the kick that their opening gives VG2 and V2 (about 8 mV on VG2 for half a nanosecond), and the clock generator's delay, which moves with VDD, moved the sampled value with it. With P2E swinging to VSW instead of VDD, the native switches turn off earlier in the edge than before, which is what brought the kick up to the sampling instant.
+
+The clock generator now holds each phase's fall 4.4 to 11 ns behind its early phase (6.6 ns at tt; a 9 fF MIM on each lag node, with the 2 uA tail), so the kick has settled on V1 and V2 before the benches sample and before the ADC's switch opens. The ADC then takes the settled value, kick included, which does not follow VDD. The non-overlap gaps, the phase high times and the PS and PA timing do not change, and the settle bench's own frozen phase keeps P2E high, so its figures do not see the kick. The OTA's own supply rejection under mismatch stayed at 66 to 93 dB over eight draws at tt (dev runs of the ota bench's deck with the kit's mismatch switched on), so the OTA was not the cause.
+
 ### The clamp tracks the floor
 
 The pull-down mirror gate G4N cannot fall below its floor, the OTA's tail Y one follower Vgs under AG plus the triode drop of M2AN and M1AN. The clamp level VNTRI and the pair-drain level VCN both stood on long lvt triode devices on VSS, so at ff and -40 C the clamp sat 0.1 V under the floor and the pull-up mirror delivered more than the pull-down mirror (static drive ratio 1.465 at 0.4 V). The bias generator now makes YR, a copy of the tail, with one finger of the follower M1C (lvt 5 by 0.5 um, gate on AG) at M1C's current density and half of the shunt M8, and both triode devices stand on YR, so the clamp, the pair drains and the floor move together. The clamp devices MD and MDN are 0.25 um long, because at 0.4 V the pull-up pair sinks about twice the pull-down pair's current and the clamp takes the difference with a smaller fall of G4 when it is short. YR equals Y within 1 mV at tt.
