@@ -111,7 +111,7 @@ The clock generator takes VBN for its current-starved delay cells and VSW for it
 
 ## Filter model
 
-model/ computes the filter from its unit-capacitor counts and from block simulations at the corner that signoff gives it: the OTA's gain, Gm, input capacitance, output current against input, input-referred supply gain and .noise (model/ota_block.sp), and the switch sizes, wire estimates and MIM constants from the netlist and the kit. Its terms are finite gain, linear and slew-limited settling in each phase, capacitor mismatch, supply coupling through both OTAs and the early switches, kT/C of every branch, and the OTAs' sampled noise. The bench model (`python3 -m model`) runs the blocks and the whole transistor filter at 250 kHz at the same corner, and prints gain_error_db and noise_uvrms, which is an estimate because ngspice has no periodic noise analysis. It writes the magnitude response from 1 kHz to 2.5 MHz, the output noise density and the supply rejection against frequency as tables into its run folder. `make datasheet` runs it at every corner and plots those tables for doc/datasheet.md.
+model/ computes the filter from its unit-capacitor counts and from block simulations at the corner that signoff gives it: the OTA's gain, Gm, input capacitance, output current against input, input-referred supply gain, VSW's supply gain and .noise (model/ota_block.sp), and the switch sizes, wire estimates and MIM constants from the netlist and the kit. Its terms are finite gain, linear and slew-limited settling in each phase, capacitor mismatch, supply coupling through both OTAs and through the early switches' gate level VSW, kT/C of every branch, and the OTAs' sampled noise. The bench model (`python3 -m model`) runs the blocks and the whole transistor filter at 250 kHz at the same corner, and prints gain_error_db and noise_uvrms, which is an estimate because ngspice has no periodic noise analysis. It writes the magnitude response from 1 kHz to 2.5 MHz, the output noise density and the supply rejection against frequency as tables into its run folder. `make datasheet` runs it at every corner and plots those tables for doc/datasheet.md.
 
 ## Test modes
 
@@ -148,7 +148,7 @@ make typical
 
 `make datasheet` plots the datasheet's curves into doc/ from `signoff sim` runs of the model at every corner and of the settle bench at ss_hot and ff_hot, with the transistor points of the last `make check` (or of the values.csv that you name with VALUES, and the run that you name with RUN). `make setup` installs matplotlib for it.
 
-Outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (runs/crossings.toml), and `make picture` renders the layout picture from the GDS.
+Outside CI, `make crossings` runs the testbus, clkgen, stability and bias benches at the 16 crossings of the specification's ranges and the ripple bench at the four slow, cold crossings (runs/crossings.toml), two runs at a time unless you set CROSSING_JOBS, and `make picture` renders the layout picture from the GDS. scripts/ripple_paths.py, scripts/settle_paths.py and scripts/switch_probe.py are the design notes' dev tools for the ripple paths, the summing-node excursions and the switch resistances.
 
 `make logic` runs the controller's self-checking testbench and its reset test in Icarus, as the logic bench of signoff/auctra.toml does, and prints their figures `failures` and `unknown_outputs`.
 

@@ -9,7 +9,7 @@ Auctra is a second-order switched-capacitor lowpass for the baseband of a low-po
 | VIN | analog input | Signal input around AG, 0.6 Vpp full scale, sampled in P2 |
 | VOUT | analog output | Filter output, valid for the ADC at the falling edge of P2 |
 | TBUS | analog output | Test bus to a 10 pF pad, V1 or V2 in the bus modes, open otherwise |
-| AG | analog input | Analog ground, 0.9 V |
+| AG | analog input | Analog ground, 0.9 V; the chip sends about 10 uA into it |
 | CLK | digital input | 5 MHz clock, which must never stop |
 | IBIAS | current input | 10 uA into the pin from a PMOS source on VDD |
 | TEST1, TEST0 | digital inputs | Test-mode code, synchronised to CLK |
@@ -25,7 +25,7 @@ Auctra is a second-order switched-capacitor lowpass for the baseband of a low-po
 | CLK frequency, 50 percent duty, 2 ns edges | | 5 | | MHz |
 | IBIAS, into the pin | | 10 | | uA |
 | IBIAS pin below VDD, headroom for your source | 0.4 | | | V |
-| AG, from at most 100 Ohm | | 0.9 | | V |
+| AG, from at most 100 Ohm, sinking the chip's 10 uA | | 0.9 | | V |
 | VIN, from at most 1 kOhm | AG - 0.3 | | AG + 0.3 | V |
 | Load on VOUT, sampled in P2 and reset to AG in P1 | | 2 | | pF |
 | Load on TBUS | | 10 | | pF |
