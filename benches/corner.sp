@@ -5,11 +5,6 @@
 .include benches/lib/fixture.sp
 .include circuit/auctra.spice
 
-* Bypass devices whose terminals have not moved, which saves about a quarter of the CPU time
-* and moved the gains by 0.001 dB and the offset by 0.02 mV in dev runs. The ripple deck keeps
-* every device evaluated, because bypass moved its figure by 4.3 dB.
-.options bypass=1
-
 * Drive the supply and input in normal mode
 Vsupply vsup 0 {vdd}
 Vag agsrc 0 0.9

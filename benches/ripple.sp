@@ -5,9 +5,6 @@
 .include benches/lib/fixture.sp
 .include circuit/auctra.spice
 
-* Leave device bypass off here, unlike the gain benches. It moved this figure from 42.4 to
-* 46.7 dB at ff_hot, where a run at reltol 1e-5 gave 42.2 dB.
-
 * Ripple the supply by 50 mVpp with the input at AG
 Vsupply vsup 0 sin({vdd} 0.025 100k)
 Vag agsrc 0 0.9

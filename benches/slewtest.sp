@@ -5,11 +5,6 @@
 .include benches/lib/fixture.sp
 .include circuit/auctra.spice
 
-* Bypass devices whose terminals have not moved, which saves about a quarter of the CPU time
-* and moved the gains by 0.001 dB and the offset by 0.02 mV in dev runs. The ripple deck keeps
-* every device evaluated, because bypass moved its figure by 4.3 dB.
-.options bypass=1
-
 * Hold the input 0.3 V above AG, as the tester does in the slew test
 * Return VIN's source to ground. Stacked on agsrc it gave the same plateaus, but the run took
 * three and a half times the CPU time, with three times the Newton iterations at each time point.

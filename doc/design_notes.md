@@ -948,3 +948,35 @@ The total was 1.10 mV/V (59.15 dB). VCN, a line referred to VSS, carried 41 perc
 ### Noise
 
 The OTA changes above raised the OTA's output noise in its integrating network from 238.12 to 238.64 uVrms (`make noise`, dev runs), and the model's estimate at tt from 287.69 uVrms (commit eef9807) to 288.39 uVrms (dev runs of the model bench). A copy with the clamp devices back at 0.5 um gave 238.43 uVrms, so they account for less than half of the rise and the bias generator's changes for the rest. The floor sources MK and MKN give about 18 percent of the OTA's noise power, so the floor went from 3.75 to 3.5 uA (MK and MKN 1.4 um wide, and the VPTRI replica's source 1.7 um, so the replica still carries six fingers' share of the mirrors' current). The OTA's noise fell to 236.07 uVrms, while the extracted core's least loop margin at ff_hot went from 61.56 to 61.23 degrees and its gain at ss_hot from 60.33 to 60.68 dB (`signoff run signoff/ota.toml -j 1`, dev run, SIGNOFF PASS). The drive currents moved by less than 3 uA.
+
+The table by device on the final circuit (`make noise`, dev run, schematic OTA and bias generator) gives 236.07 uVrms in all, of which the bias generator gives 4.65 uVrms:
+
+| Device | Role | Output noise, uVrms | Share of power, % |
+|---|---|---|---|
+| OTA2 XM1CN | Cross-coupled flipped voltage followers | 96.77 | 16.80 |
+| OTA2 XM1C | Cross-coupled flipped voltage followers | 84.93 | 12.94 |
+| OTA2 XM1A | Split input pairs on the adaptive tail nodes X and Y | 74.83 | 10.05 |
+| OTA2 XM1AN | Split input pairs on the adaptive tail nodes X and Y | 73.53 | 9.70 |
+| OTA2 XMK | Pull-up nonlinear mirror, cascode on VPTRI | 69.64 | 8.70 |
+| OTA2 XMKN | Pull-down nonlinear mirror, a device-for-device copy of the pull-up mirror | 68.55 | 8.43 |
+| OTA2 XM4A | Pull-up nonlinear mirror, cascode on VPTRI | 59.16 | 6.28 |
+| OTA2 XM4AN | Pull-down nonlinear mirror, a device-for-device copy of the pull-up mirror | 58.00 | 6.04 |
+| OTA2 XM3B | Unity NMOS mirror of two equal stacks | 52.10 | 4.87 |
+| OTA2 XM3A | Unity NMOS mirror of two equal stacks | 50.67 | 4.61 |
+| OTA2 XM9N | Cross-coupled flipped voltage followers | 38.84 | 2.71 |
+| OTA2 XM9 | Cross-coupled flipped voltage followers | 34.20 | 2.10 |
+
+## CPU time with the gate drive on VSW
+
+The fresh-clone CI run of commit 2c94bb4 (`bash .ci/run` with an empty HOME, CI=true) passed, but took 184.7 CPU-minutes of user and system time (24.7 minutes on eight cores), against the 150 that CI may use. The run of eef9807 had taken 152.9 on the reviewing machine. The ripple bench alone took 4210 s of its 10,989 s of run folders, the passband bench 1283 s and the THD bench 1086 s. A ripple run at ss_cold now takes 102,883 time points against 99,376 at eef9807, 3.5 percent more, mostly from the early phases' edges, which now fall apart from the phases' own, and the new devices add about 5 percent to each point. The rest of the rise came from this machine, whose speed varies from day to day. The attempts, each on 15.5 us of the ripple deck at tt or on whole runs copied from the CI run's folders (dev runs with signoff's start-up file, one thread):
+
+| Attempt | CPU time | Figures |
+|---|---|---|
+| as in CI | 90.8 s for 15.5 us | |
+| controller's co-simulation removed, its buffers tied low | 91.5 s | same time points; the co-simulation costs nothing measurable |
+| time step capped at 5 ns or 10 ns instead of 2 ns | 88.1 s, 88.2 s | 10 and 14 percent fewer points, but more iterations a point |
+| device bypass (`.options bypass=1`) | 68.9 s | output samples within 0.034 mV |
+| device bypass, whole runs | about a quarter less | passband at ff_hot -0.1566 against -0.1556 dB, THD at ss_cold -63.21 against -63.03 dB, offset at tt 10.27 against 10.25 mV, settle ratio at tt 1.113 against 1.112; ripple at tt 49.83 against 50.46 dB, at ss_cold 49.22 against 49.89 dB, and at ff_hot 46.74 against 42.41 dB |
+| reltol 1e-5 without bypass, ripple at ff_hot | 551 s | 42.20 dB, so the deck's 42.41 dB stands and bypass is wrong for the ripple figure |
+
+The whole-filter gain, offset, THD, start-up, bus, slew-test and supply decks were then given device bypass, and the ripple deck kept every device evaluated. The fresh-clone CI run of that commit (0547ae5) took 166.3 CPU-minutes and failed: at ff_hot the testbus bench saw a clock phase of 0.012 ns while the test code entered a bus mode, and the slew test's clock left the record, so bypass let the clock generator's logic glitch on a freeze edge. Bypass was removed from every deck. The run stays over its budget at about 185 CPU-minutes on this machine, and the overrun stands on the open list as ci_time. The ripple bench's twelve 55.5 us runs are 38 percent of it, and five ripple periods at eight mismatch samples leave no run to drop, so a cut has to come from the cost of each time point, for example fewer devices switching at each clock edge.
