@@ -140,20 +140,20 @@ The plan was reviewed before design work by readers who had taken no part in it 
    * - 26
      - Supply ripple rejection misses at slow and cold: 39.31 dB at ss_cold and 39.90 dB at ss, 1.7 V, -40 C with the passives low, against 40 dB. The network held the switches' supply-dependent charge down by one size ratio between the AG and summing switches, a balance that holds near tt and not for slow, cold NMOS.
      - critical
-     - A table of the ripple with one block at a time on a clean rail chose the repair (design notes, supply rejection by construction). The early phases and their complements now swing to VSW, one native diode's Vgs over AG made in the bias generator, which follows VDD by -29 to -37 dB at 100 kHz, so the early switches' channel charge and gate kick no longer carry the supply. The early switches' turn-off then moved up to the benches' sampling instant at some mismatch draws (28.3 dB at one), so each phase now falls 4.4 to 11 ns behind its early phase, and under mismatch the row gave 49.13 to 51.62 dB at tt (dev run). The start-up bench holds VSW's final level.
+     - A table of the ripple with one block at a time on a clean rail chose the repair (design notes, supply rejection by construction). The early phases and their complements now swing to VSW, one native diode's Vgs over AG made in the bias generator, which follows VDD by -29 to -37 dB at 100 kHz, so the early switches' channel charge and gate kick no longer carry the supply. The early switches' turn-off then moved up to the benches' sampling instant at some mismatch draws (28.3 dB at one), so each phase now falls 4.4 to 11 ns behind its early phase. The CI run of 17f7852 gave 42.41 dB at ff_hot, 49.89 at ss_cold, 50.46 at tt and 52.20 at ss_hot, and 49.13 to 51.62 dB under mismatch, and make crossings gave 48.98 to 57.08 dB at the four ss, -40 C crossings. The start-up bench holds VSW's final level.
      - ripple bench, rows ripple_rejection and ripple_rejection_mismatch; ripple at the four ss, -40 C crossings in make crossings; start-up bench
    * - 27
      - Each summing switch is a native NMOS alone, so the falling step's charge reaches the summing node more weakly: VG2 moves 339 mV below AG on the rising step and 286 mV above it on the falling step at ff, 1.7 V, -40 C, and the settle ratio is 1.20 at tt and 1.27 to 1.40 at the four ff, -40 C crossings.
      - major
-     - Each summing switch is a transmission gate of the native NMOS and an lvt PMOS in a well on VSW, driven by P1E or P2E and their complements, 1.1 to 1.7 kOhm from 0.3 to 1.5 V at the locked corners. The excursions are now 327 and 299 mV, and with a symmetric behavioural OTA the summing path gives a ratio of 0.98 to 1.02. With the clamp of case 28 the settle ratio is 1.111 at tt and 1.135 at ff, 1.7 V, -40 C with the passives high (dev runs).
+     - Each summing switch is a transmission gate of the native NMOS and an lvt PMOS in a well on VSW, driven by P1E or P2E and their complements, 1.1 to 1.7 kOhm from 0.3 to 1.5 V at the locked corners. The excursions are now 327 and 299 mV, and with a symmetric behavioural OTA the summing path gives a ratio of 0.98 to 1.02. With the clamp of case 28 the settle ratio is 1.058 to 1.112 at the locked corners and 1.043 to 1.154 at the 16 crossings (CI run of 17f7852).
      - settle bench, rows slew_ratio and slew_ratio_mismatch; the crossings configuration; the excursion table in the design notes
    * - 28
      - At ff and -40 C the clamp level sits 0.1 V under the pull-down floor, so the pull-up mirror delivers more: the static drive ratio at 0.4 V is 1.25 at ff_hot and up to 1.465 at the ff, -40 C crossings. The clamp level came from a long lvt triode device on VSS and the floor from the input device's Vgs under AG.
      - major
-     - The bias generator makes YR, a copy of the OTA's tail on AG from one follower finger at the follower's current density, and the clamp's and the pair drains' triode devices stand on it, so the clamp and the floor move together. The clamp devices are 0.25 um long. The drive ratio at 0.4 V is now 1.095 to 1.217 at the four corners and 16 crossings (dev runs).
+     - The bias generator makes YR, a copy of the OTA's tail on AG from one follower finger at the follower's current density, and the clamp's and the pair drains' triode devices stand on it, so the clamp and the floor move together. The clamp devices are 0.25 um long. The drive ratio at 0.4 V is now 1.096 to 1.218 at the four corners and 16 crossings (CI run of 17f7852). Under mismatch one of sixteen values still misses (1.267), as before the repair (four of sixteen), and stays on the open list.
      - drive bench, rows ota_drive_ratio and ota_drive_ratio_mismatch at every corner and crossing
    * - 29
      - The planted model fault judges nothing, because its row, the OTA's own supply rejection, misses without the fault: 59.96 dB at ss_hot and 57.32 dB at ss, 1.7 V, 85 C with the passives low.
      - major
-     - VCN, a line referred to VSS, carried 41 percent of the supply ripple, because its source stood near the edge of saturation. On YR its node is stiffer, and the row is at least 63.9 dB at every corner and crossing (ota bench, dev runs). The fault drives VCN to VDD and takes the row to 48.3 to 52.0 dB at the four corners.
+     - VCN, a line referred to VSS, carried 41 percent of the supply ripple, because its source stood near the edge of saturation. On YR its node is stiffer, and the row is at least 63.9 dB at every corner and crossing (CI run of 17f7852). The fault drives VCN to VDD and the faults check caught it at 48.2 dB.
      - ota bench, row ota_supply_rejection at every corner and crossing; faults check, fault_circuit_model

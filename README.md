@@ -9,7 +9,7 @@ Auctra is a single-ended switched-capacitor biquad lowpass for a receiver baseba
                                |      +---- C_d <----+            |
                              C_L1                                 |
                                +------------- testmux ------------+--> TBUS (10 pF pad)
- CLK -> clkgen -> P1, P2, early phases      bias -> VBN VBP VCN VCP VNTRI VPTRI
+ CLK -> clkgen -> P1, P2, early phases      bias -> VBN VBP VCN VCP VNTRI VPTRI VSW
  TEST[1:0], RST_N -> auctra_ctrl (SystemVerilog) -> FRZ1 FRZ2 SEL1 SEL2 STEP
 ```
 
@@ -17,67 +17,68 @@ Integrator 1 integrates in P1 and integrator 2 in P2, and the ADC samples VOUT a
 
 ## Results
 
-Every figure below comes from the CI run of commit 4716583 (`make check`, which runs `signoff run signoff/auctra.toml` and `signoff run signoff/ota.toml`) over the corners tt, ss_hot, ss_cold and ff_hot, and eight mismatch samples at tt where a row asks for them. Both OTAs are the extraction of the drawn core (Magic, capacitance only, fingers merged), so every figure that passes through the OTA is extracted. The bias generator, clock generator, switch network and test-bus mux are schematics with junction areas and estimated wire loads. The model's figures come from the model at each corner, fed by its own block simulations of the extracted OTA. The filter's run ended SIGNOFF OPEN, with every row that misses on the open list, signoff/pending, and the drawn OTA's run ended SIGNOFF PASS. The CI run of commit 94692bd, which changed only documents and the run-time script, gave the same values.csv to the last digit.
+Every figure below comes from the CI run of commit 17f7852 (`bash .ci/run` in a fresh clone with an empty HOME, which runs `make check`: `signoff run` on signoff/auctra.toml, signoff/crossings.toml and signoff/ota.toml) over the corners tt, ss_hot, ss_cold and ff_hot, and eight mismatch samples at tt where a row asks for them. Both OTAs are the extraction of the drawn core (Magic, capacitance only, fingers merged), so every figure that passes through the OTA is extracted. The bias generator, clock generator, switch network and test-bus mux are schematics with junction areas and estimated wire loads. The model's figures come from the model at each corner, fed by its own block simulations of the extracted OTA and the bias generator. The filter's run ended SIGNOFF OPEN, with the one row that misses on the open list, signoff/pending, and the crossings' and the drawn OTA's runs ended SIGNOFF PASS. signoff/crossings.toml holds the settle, drive and OTA rows at the 16 crossings of the specification's ranges, and doc/crossings.md gives its figures and those of `make crossings`.
 
 | Row | Limit | Worst figure | Where | Status | Source | Run |
 |---|---|---|---|---|---|---|
-| Gain at 20 kHz | -0.25 to 0.25 dB | -0.153 dB | ff_hot | met | extracted | CI, 4716583 |
-| Gain at 250 kHz | -3.35 to -2.65 dB | -3.167 dB | ff_hot | met | extracted | CI, 4716583 |
-| Gain at 500 kHz, at tt | -14 to -11 dB | -12.382 dB | tt | met | extracted | CI, 4716583 |
-| Gain at 500 kHz, every corner | -14 to -11 dB | -12.437 to -12.347 dB | all | met | extracted | CI, 4716583 |
-| Settling time, 0.6 V step into 1 mV | at most 80 ns | 32.92 ns | ss_hot | met | extracted | CI, 4716583 |
-| Tail against a 1 us frozen phase | at most 1 mV | 0.022 mV | ss_hot | met | extracted | CI, 4716583 |
-| Rising slew rate | at least 60 V/us | 67.4 V/us | ss_hot | met | extracted | CI, 4716583 |
-| Falling slew rate | at least 60 V/us | 78.4 V/us | ss_hot | met | extracted | CI, 4716583 |
-| Rising over falling slew rate | 0.8 to 1.25 | 0.860 to 1.019 | all | met | extracted | CI, 4716583 |
-| Same, under mismatch | 0.8 to 1.25 | 0.799 to 1.319, 2 outside | tt | missed, open | extracted | CI, 4716583 |
-| Supply ripple rejection | at least 40 dB | 43.88 dB | ss_cold | met | extracted | CI, 4716583 |
-| Same, under mismatch | at least 40 dB | 54.27 dB | tt sample 6 | met | extracted | CI, 4716583 |
-| Test-bus error | at most 2 mV | 0.075 mV | ff_hot | met | extracted | CI, 4716583 |
-| Shortest clock phase through the bus modes | at least 80 ns | 83.0 ns | ss_cold | met | extracted | CI, 4716583 |
-| Supply current | at most 300 uA | 226.7 uA | tt | met | extracted | CI, 4716583 |
-| Phase margin, each OTA in each phase | at least 60 deg | 67.4 deg | ff_hot | met | extracted | CI, 4716583 |
-| Phase margin, OTA2 after the ADC lets go | at least 60 deg | 68.8 deg | ff_hot | met | extracted | CI, 4716583 |
-| Start-up time | at most 20 us | 1.81 us | ss_cold | met | extracted | CI, 4716583 |
-| Slew test output step | 0.583 to 0.618 V | 0.5970 to 0.5982 V | all | met | extracted | CI, 4716583 |
-| Model against transistors, gain at 250 kHz | at most 0.3 dB | 0.092 dB | ff_hot | met | model and extracted | CI, 4716583 |
-| Controller testbench failures | at most 0 | 0 | | met | RTL in Icarus | CI, 4716583 |
-| Controller outputs unknown after reset | at most 0 | 0 | | met | RTL in Icarus | CI, 4716583 |
-| Controller worst setup slack, slow and fast, 5% derate | at least 0 ns | 57.529 ns | | met | routed, sky130hd | CI, 4716583 |
-| Controller worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.210 ns | | met | routed, sky130hd | CI, 4716583 |
-| Controller routing, antenna and DRC violations | at most 0 | 0 | | met | routed, sky130hd | CI, 4716583 |
-| THD at 0.6 Vpp and 50 kHz (stretch) | at most -55 dB | -59.3 dB | ss_cold | met | extracted | CI, 4716583 |
-| Output noise, an estimate (stretch) | at most 150 uVrms | 228.9 to 340.9 uVrms | all | missed, open | model | CI, 4716583 |
-| Output offset (reported) | none | 9.0 to 19.5 mV | all | measured | extracted | CI, 4716583 |
-| Output offset spread (reported) | none | 9.8 mV sigma | tt | measured | extracted | CI, 4716583 |
-| OTA gain | at least 60 dB | 60.28 dB | ss_hot | met | extracted | CI, 4716583 |
-| OTA Gm | at least 0.7 mS | 1.156 mS | ss_hot | met | extracted | CI, 4716583 |
-| OTA supply rejection at 100 kHz | at least 60 dB | 62.2 dB | ff_hot | met | extracted | CI, 4716583 |
-| OTA current at 0.3 V of input, up and down | at least 200 uA | 320.7 and 390.9 uA | ss_hot | met | extracted | CI, 4716583 |
-| OTA current at 0.1 V of input, up and down | at least 150 uA | 182.3 and 169.9 uA | ss_hot, ss_cold | met | extracted | CI, 4716583 |
-| OTA current at 0.4 V of input, up and down | at least 300 uA | 336.9 and 402.3 uA | ss_hot | met | extracted | CI, 4716583 |
-| OTA current still rising at 0.4 V, up and down | at least 0 uA over the last 50 mV | 0.73 and 4.64 uA | ss_cold, ss_hot | met | extracted | CI, 4716583 |
-| OTA up over down current at 0.1 V and 0.4 V | 0.8 to 1.25 | 0.778 to 1.525 | all | missed, open | extracted | CI, 4716583 |
-| Same, under mismatch | 0.8 to 1.25 | 0.775 to 2.129, 9 of 16 outside | tt | missed, open | extracted | CI, 4716583 |
-| OTA phase margin, switches as resistors | at least 60 deg | 62.4 deg | ff_hot | met | extracted | CI, 4716583 |
-| IBIAS headroom to VDD | at least 0.4 V | 0.935 V | ss_cold | met | schematic | CI, 4716583 |
-| Clock non-overlap gap | 5 to 15 ns | 7.04 to 13.26 ns | ff_hot, ss_cold | met | schematic | CI, 4716583 |
-| Early-phase advance | at least 1 ns | 1.36 ns | ff_hot | met | schematic | CI, 4716583 |
-| PS and PA overlap | at most 0 ns | 0 ns | all | met | schematic | CI, 4716583 |
+| Gain at 20 kHz | -0.25 to 0.25 dB | -0.156 dB | ff_hot | met | extracted | CI, 17f7852 |
+| Gain at 250 kHz | -3.35 to -2.65 dB | -3.147 dB | ff_hot | met | extracted | CI, 17f7852 |
+| Gain at 500 kHz, at tt | -14 to -11 dB | -12.335 dB | tt | met | extracted | CI, 17f7852 |
+| Gain at 500 kHz, every corner | -14 to -11 dB | -12.335 to -12.263 dB | all | met | extracted | CI, 17f7852 |
+| Settling time, 0.6 V step into 1 mV | at most 80 ns | 31.03 ns | ss_cold | met | extracted | CI, 17f7852 |
+| Tail against a 1 us frozen phase | at most 1 mV | 0.022 mV | ff_hot | met | extracted | CI, 17f7852 |
+| Rising slew rate | at least 60 V/us | 81.5 V/us | ss_cold | met | extracted | CI, 17f7852 |
+| Falling slew rate | at least 60 V/us | 73.5 V/us | ss_cold | met | extracted | CI, 17f7852 |
+| Rising over falling slew rate | 0.8 to 1.25 | 1.058 to 1.112 | all | met | extracted | CI, 17f7852 |
+| Same, under mismatch | 0.8 to 1.25 | 1.078 to 1.144 | tt, 8 samples | met | extracted | CI, 17f7852 |
+| Supply ripple rejection | at least 40 dB | 42.41 dB | ff_hot | met | extracted | CI, 17f7852 |
+| Same, under mismatch | at least 40 dB | 49.13 dB | tt sample 2 | met | extracted | CI, 17f7852 |
+| Test-bus error | at most 2 mV | 0.209 mV | ff_hot | met | extracted | CI, 17f7852 |
+| Shortest clock phase through the bus modes | at least 80 ns | 82.4 ns | ss_cold | met | extracted | CI, 17f7852 |
+| Supply current | at most 300 uA | 204.6 uA | tt | met | extracted | CI, 17f7852 |
+| Phase margin, each OTA in each phase | at least 60 deg | 63.7 deg | ff_hot | met | extracted | CI, 17f7852 |
+| Phase margin, OTA2 after the ADC lets go | at least 60 deg | 63.7 deg | ff_hot | met | extracted | CI, 17f7852 |
+| Start-up time | at most 20 us | 1.42 us | ss_cold | met | extracted | CI, 17f7852 |
+| Slew test output step | 0.583 to 0.618 V | 0.5948 to 0.5972 V | all | met | extracted | CI, 17f7852 |
+| Model against transistors, gain at 250 kHz | at most 0.3 dB | 0.068 dB | ss_cold | met | model and extracted | CI, 17f7852 |
+| Controller testbench failures | at most 0 | 0 |  | met | RTL in Icarus | CI, 17f7852 |
+| Controller outputs unknown after reset | at most 0 | 0 |  | met | RTL in Icarus | CI, 17f7852 |
+| Controller worst setup slack, slow and fast, 5% derate | at least 0 ns | 57.529 ns |  | met | routed, sky130hd | CI, 17f7852 |
+| Controller worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.210 ns |  | met | routed, sky130hd | CI, 17f7852 |
+| Controller routing, antenna and DRC violations | at most 0 | 0 |  | met | routed, sky130hd | CI, 17f7852 |
+| THD at 0.6 Vpp and 50 kHz (stretch) | at most -55 dB | -59.5 dB | ff_hot | met | extracted | CI, 17f7852 |
+| Output noise, an estimate (stretch) | at most 150 uVrms | 227.3 to 346.9 uVrms | all | missed, open | model | CI, 17f7852 |
+| Output offset (reported) | none | 7.9 to 14.5 mV | all | measured | extracted | CI, 17f7852 |
+| Output offset spread (reported) | none | 7.5 mV sigma | tt | measured | extracted | CI, 17f7852 |
+| OTA gain | at least 60 dB | 60.68 dB | ss_hot | met | extracted | CI, 17f7852 |
+| OTA Gm | at least 0.7 mS | 0.820 mS | ss_hot | met | extracted | CI, 17f7852 |
+| OTA supply rejection at 100 kHz | at least 60 dB | 68.0 dB | ss_hot | met | extracted | CI, 17f7852 |
+| OTA current at 0.3 V of input, up and down | at least 200 uA | 342.2 and 292.6 uA | ss_cold | met | extracted | CI, 17f7852 |
+| OTA current at 0.1 V of input, up and down | at least 150 uA | 161.0 and 161.8 uA | ss_hot | met | extracted | CI, 17f7852 |
+| OTA current at 0.4 V of input, up and down | at least 300 uA | 343.4 and 301.4 uA | ss_cold | met | extracted | CI, 17f7852 |
+| OTA current still rising at 0.4 V, up and down | at least 0 uA over the last 50 mV | 0.15 and 3.68 uA | ss_cold | met | extracted | CI, 17f7852 |
+| OTA up over down current at 0.1 V and 0.4 V | 0.8 to 1.25 | 0.994 to 1.163 | all | met | extracted | CI, 17f7852 |
+| Same, under mismatch | 0.8 to 1.25 | 0.904 to 1.267, 1 of 16 outside | tt | missed, open | extracted | CI, 17f7852 |
+| OTA phase margin, switches as resistors | at least 60 deg | 61.2 deg | ff_hot | met | extracted | CI, 17f7852 |
+| IBIAS headroom to VDD | at least 0.4 V | 0.935 V | ss_cold | met | schematic | CI, 17f7852 |
+| Clock non-overlap gap | 5 to 15 ns | 6.43 to 14.52 ns | ff_hot, ss_cold | met | schematic | CI, 17f7852 |
+| Early-phase advance | at least 1 ns | 4.74 ns | ff_hot | met | schematic | CI, 17f7852 |
+| PS and PA overlap | at most 0 ns | 0 ns | all | met | schematic | CI, 17f7852 |
 
-Each planted fault was caught in the same run: fault_circuit (a replica's length in the bias generator) by ota_drive_up_small at 78.7 uA, fault_circuit_model (the VCN level device's gate on VBN) by ota_supply_rejection at 47.1 dB, fault_logic (the two test-bus selects swapped) by logic_bench with 1524 failures, and fault_layout (an input finger's gate on the wrong net) by LVS.
+Each planted fault was caught in the same run: fault_circuit (the VPTRI replica's length in the bias generator) by ota_drive_up_small at 91.6 uA, fault_circuit_model (the VCN level device's gate on VBN) by ota_supply_rejection at 48.2 dB, fault_logic (the two test-bus selects swapped) by logic_bench with 1524 failures, and fault_layout (an input finger's gate on the wrong net) by LVS.
 
-The settle bench lowers the feedback factor from 0.68 to 0.53 with its 0.6 pF stimulus branch, so its settling and slew figures are conservative. The OTA rows hold one OTA with its output at AG and a DC input, so their currents are static, while the settle bench's slew ratio holds at every corner. doc/datasheet.md gives the figures as minimum, typical and maximum with the model's curves.
+The settle bench lowers the feedback factor from 0.68 to 0.53 with its 0.6 pF stimulus branch, so its settling and slew figures are conservative. The OTA rows hold one OTA with its output at AG and a DC input, so their currents are static. doc/datasheet.md gives the figures as minimum, typical and maximum with the model's curves.
 
 ### Drawn OTA core
 
 | Check | Result | Run |
 |---|---|---|
-| DRC, KLayout and Magic | no errors | CI, 4716583 |
-| LVS against circuit/ota.spice | match | CI, 4716583 |
-| Area | 1895 um2 (27.25 by 69.54 um) | CI, 4716583 |
-| Open-loop gain, extracted | at least 60.28 dB (ss_hot) | CI, 4716583 |
-| Planted layout fault (an input gate on the wrong net) | caught by LVS | CI, 4716583 |
+| DRC, KLayout and Magic | no errors | CI, 17f7852 |
+| LVS against circuit/ota.spice | match | CI, 17f7852 |
+| Area | 1955 um2 | CI, 17f7852 |
+| Open-loop gain, extracted | at least 60.68 dB (ss_hot) | CI, 17f7852 |
+| Least loop margin, extracted | 61.23 deg (ff_hot) | CI, 17f7852 |
+| Planted layout fault (an input gate on the wrong net) | caught by LVS | CI, 17f7852 |
 
 ![Drawn OTA core](doc/ota_layout.png)
 
@@ -87,9 +88,9 @@ flow/run.sh takes rtl/auctra_ctrl.sv through the kit's OpenROAD flow scripts for
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Worst setup slack, both corners | at least 0 ns | 57.529 ns (slow) | CI, 4716583 |
-| Worst hold slack, both corners | at least 0 ns | 0.210 ns (fast) | CI, 4716583 |
-| Routing, antenna, electrical and DRC violations | at most 0 | 0 | CI, 4716583 |
+| Worst setup slack, both corners | at least 0 ns | 57.529 ns (slow) | CI, 17f7852 |
+| Worst hold slack, both corners | at least 0 ns | 0.210 ns (fast) | CI, 17f7852 |
+| Routing, antenna, electrical and DRC violations | at most 0 | 0 | CI, 17f7852 |
 | Cells, without fill and taps | none | 105 (28 registers, 14 repair buffers, 6 in the clock tree), 1295 um2 | make flow, d784252 |
 | Die | none | 64.27 by 64.27 um, with cells and taps on 40% of the core | make flow, d784252 |
 | CPU time of the whole run | none | 98 s, one thread | make flow, d784252 |
@@ -154,31 +155,35 @@ Outside CI, `make crossings` runs the testbus, clkgen, stability and bias benche
 
 ## Run times
 
-The CI run of commit 4716583 (`time bash .ci/run` in a fresh clone with an empty HOME) took 19 minutes 9 seconds of wall time on eight cores and 141.3 CPU-minutes of user and system time, against the 150 that CI may use. Each ngspice run and the flow use one thread, and the table gives the wall time of each bench's runs from their folders' file times, with eight runs at once. The model's runs hold its block simulations and a whole-filter run at 250 kHz each.
+The CI run of commit 17f7852 (`bash .ci/run` in a fresh clone with an empty HOME, timed with /usr/bin/time) took 23 minutes 44 seconds of wall time on eight cores and 176.0 CPU-minutes of user and system time, over the 150 that CI may use. The overrun stands on the open list as ci_time, and the design notes give the attempts to cut it. Each ngspice run and the flow use one thread, and the table gives the wall time of each bench's runs from their folders' file times, with eight runs at once. The model's runs hold its block simulations and a whole-filter run at 250 kHz each.
 
 | Bench | Runs | Seconds in all | Longest run, s |
 |---|---|---|---|
-| bias | 4 | 6 | 2 |
-| clkgen | 4 | 89 | 25 |
-| corner | 4 | 184 | 49 |
-| flow | 1 | 89 | 89 |
+| bias | 4 | 9 | 2 |
+| clkgen | 4 | 138 | 37 |
+| corner | 4 | 273 | 70 |
+| drive | 12 | 15 | 2 |
+| flow | 1 | 102 | 102 |
 | logic | 1 | 1 | 1 |
-| model | 4 | 208 | 56 |
-| offset | 12 | 570 | 50 |
-| ota | 12 | 226 | 23 |
-| passband | 4 | 1069 | 284 |
-| response | 4 | 190 | 49 |
-| ripple | 12 | 3129 | 265 |
-| settle | 12 | 326 | 28 |
-| slewtest | 4 | 391 | 107 |
-| stability | 4 | 40 | 11 |
-| startup | 4 | 560 | 147 |
-| supply | 1 | 42 | 42 |
-| testbus | 4 | 156 | 42 |
-| thd | 4 | 925 | 249 |
-| ota (drawn core alone) | 4 | 105 | 31 |
+| model | 4 | 241 | 62 |
+| offset | 12 | 730 | 71 |
+| ota | 4 | 15 | 5 |
+| passband | 4 | 1333 | 344 |
+| response | 4 | 255 | 66 |
+| ripple | 12 | 3780 | 326 |
+| settle | 12 | 380 | 34 |
+| slewtest | 4 | 453 | 117 |
+| stability | 4 | 70 | 19 |
+| startup | 4 | 682 | 174 |
+| supply | 1 | 50 | 50 |
+| testbus | 4 | 185 | 48 |
+| thd | 4 | 1082 | 277 |
+| drive (crossings) | 16 | 21 | 2 |
+| ota (crossings) | 16 | 78 | 7 |
+| settle (crossings) | 16 | 570 | 47 |
+| ota (drawn core alone) | 4 | 19 | 6 |
 
-The 55.5 us passband and ripple runs take up to 284 s each, over the 200 s for 60 us that the plan budgets. The three planted faults of the filter took 38 s.
+The ripple bench's twelve 55.5 us runs take 36 percent of the whole, and a 55.5 us passband or ripple run takes up to 344 s, over the 200 s for 60 us that the plan budgets.
 
 ## Documents
 

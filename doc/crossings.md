@@ -56,7 +56,28 @@ Before the early switches' gate drive moved to VSW, the ripple bench gave 39.31 
 
 ## Results in CI
 
-CI_TABLE
+signoff/crossings.toml ran in the CI run of commit 17f7852 and ended SIGNOFF PASS. The OTA is the Magic extraction of the drawn core, and the settle bench's other blocks are schematics. The slews and the ratio come from the settle bench, the gain, Gm, supply rejection and loop margin (the least of the ota bench's cases) from the ota bench, and the currents from the drive bench.
+
+| Crossing | Settling, ns | Rising, V/us | Falling, V/us | Slew ratio | Tail, mV | OTA gain, dB | Gm, mS | OTA supply rejection, least, dB | Loop margin, least, deg | Up at 0.1 V, uA | Down at 0.1 V, uA | Up at 0.4 V, uA | Down at 0.4 V, uA | Drive ratios at 0.1 and 0.4 V |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_1v7_cold_low | 25.7 | 108.8 | 96.3 | 1.130 | 0.003 | 64.47 | 0.957 | 74.8 | 64.3 | 196.8 | 194.0 | 343.4 | 301.4 | 1.015 and 1.140 |
+| ss_1v7_cold_high | 31.0 | 81.5 | 73.5 | 1.109 | 0.002 | 64.47 | 0.957 | 73.4 | 71.0 | 196.8 | 194.0 | 343.4 | 301.4 | 1.015 and 1.140 |
+| ss_1v7_hot_low | 29.6 | 111.8 | 104.4 | 1.070 | 0.014 | 60.68 | 0.820 | 63.9 | 61.3 | 161.0 | 161.8 | 358.7 | 327.2 | 0.995 and 1.096 |
+| ss_1v7_hot_high | 27.9 | 82.5 | 78.0 | 1.058 | 0.015 | 60.68 | 0.820 | 68.0 | 68.1 | 161.0 | 161.8 | 358.7 | 327.2 | 0.995 and 1.096 |
+| ss_1v9_cold_low | 22.2 | 243.0 | 219.3 | 1.108 | 0.002 | 65.10 | 0.999 | 75.4 | 64.5 | 385.5 | 376.8 | 675.1 | 610.5 | 1.023 and 1.106 |
+| ss_1v9_cold_high | 28.6 | 189.0 | 164.4 | 1.150 | 0.002 | 65.10 | 0.999 | 74.9 | 71.2 | 385.5 | 376.8 | 675.1 | 610.5 | 1.023 and 1.106 |
+| ss_1v9_hot_low | 25.8 | 203.4 | 195.0 | 1.043 | 0.014 | 61.15 | 0.853 | 77.2 | 61.2 | 184.8 | 186.4 | 606.5 | 550.8 | 0.992 and 1.101 |
+| ss_1v9_hot_high | 33.9 | 159.9 | 146.9 | 1.088 | 0.014 | 61.15 | 0.853 | 84.4 | 68.1 | 184.8 | 186.4 | 606.5 | 550.8 | 0.992 and 1.101 |
+| ff_1v7_cold_low | 21.8 | 153.6 | 133.2 | 1.153 | 0.003 | 63.03 | 1.073 | 75.2 | 65.0 | 257.0 | 250.9 | 503.3 | 413.2 | 1.024 and 1.218 |
+| ff_1v7_cold_high | 24.4 | 113.2 | 100.3 | 1.128 | 0.003 | 63.03 | 1.073 | 73.9 | 71.5 | 257.0 | 250.9 | 503.3 | 413.2 | 1.024 and 1.218 |
+| ff_1v7_hot_low | 25.3 | 154.6 | 143.1 | 1.080 | 0.022 | 60.33 | 0.925 | 65.0 | 61.2 | 187.6 | 188.1 | 498.7 | 432.9 | 0.997 and 1.152 |
+| ff_1v7_hot_high | 25.3 | 113.6 | 106.8 | 1.064 | 0.024 | 60.33 | 0.925 | 69.3 | 68.1 | 187.6 | 188.1 | 498.7 | 432.9 | 0.997 and 1.152 |
+| ff_1v9_cold_low | 18.8 | 327.0 | 294.7 | 1.110 | 0.002 | 63.95 | 1.115 | 76.4 | 65.1 | 382.3 | 370.9 | 939.3 | 807.6 | 1.031 and 1.163 |
+| ff_1v9_cold_high | 25.2 | 253.6 | 219.7 | 1.154 | 0.002 | 63.95 | 1.115 | 75.6 | 71.7 | 382.3 | 370.9 | 939.3 | 807.6 | 1.031 and 1.163 |
+| ff_1v9_hot_low | 19.1 | 263.1 | 247.8 | 1.062 | 0.022 | 61.17 | 0.959 | 77.7 | 61.2 | 201.8 | 203.0 | 810.0 | 696.8 | 0.994 and 1.163 |
+| ff_1v9_hot_high | 30.0 | 209.9 | 190.5 | 1.102 | 0.023 | 61.17 | 0.959 | 85.1 | 68.1 | 201.8 | 203.0 | 810.0 | 696.8 | 0.994 and 1.163 |
+
+Limits: settling at most 80 ns, each slew at least 60 V/us, slew ratio 0.8 to 1.25, tail at most 1 mV, gain at least 60 dB, Gm at least 0.7 mS, supply rejection at least 60 dB, loop margin at least 60 degrees, currents at 0.1 V at least 150 uA and at 0.4 V at least 300 uA, drive ratios 0.8 to 1.25. The tightest are the sunk current at 0.4 V at ss, 1.7 V, -40 C (301.4 uA), the OTA gain at ff, 1.7 V, 85 C (60.33 dB) and the loop margin at the hot crossings (61.2 degrees). Before the repairs the slew ratio missed at the four ff, -40 C crossings (1.27 to 1.40), the OTA's supply rejection at ss, 1.7 V, 85 C with the passives low (57.32 dB) and the drive ratio at 0.4 V at ff, 1.7 V, -40 C (1.465).
 
 ## Not run
 

@@ -34,36 +34,35 @@ The figures below were simulated at four corners: tt (1.8 V, 27 C), ss_hot (slow
 
 ## Electrical characteristics
 
-Every figure comes from the CI run of commit 4716583 (`make check`). Minimum and maximum are over the four corners, typical is tt. "Extracted" means the whole filter with both OTAs simulated from the Magic extraction of the drawn core, and the other blocks as schematics with junction areas and estimated wire loads. "Model" means the filter model at the same corner, fed by its own block simulations of the extracted OTA.
+Every figure comes from the CI run of commit 17f7852 (`make check`). Minimum and maximum are over the four corners, typical is tt. "Extracted" means the whole filter with both OTAs simulated from the Magic extraction of the drawn core, and the other blocks as schematics with junction areas and estimated wire loads. "Model" means the filter model at the same corner, fed by its own block simulations of the extracted OTA.
 
 | Parameter | Condition | Minimum | Typical | Maximum | Unit | Source |
 |---|---|---|---|---|---|---|
-| Passband gain | 20 kHz, 0.3 Vpp | -0.153 | -0.093 | -0.006 | dB | extracted |
-| Gain at the corner | 250 kHz, 0.3 Vpp | -3.167 | -3.115 | -3.042 | dB | extracted |
-| Gain in the stopband | 500 kHz, 0.6 Vpp | -12.437 | -12.382 | -12.347 | dB | extracted |
-| Settling of integrator 2 | 0.6 V step into 1 mV, 2 pF, of a 90 ns phase | 17.8 | 22.3 | 32.9 | ns | extracted, settle bench |
-| Rising slew of integrator 2 | same | 67.4 | 114.3 | 169.4 | V/us | extracted, settle bench |
-| Falling slew of integrator 2 | same | 78.4 | 122.9 | 166.2 | V/us | extracted, settle bench |
-| Rising over falling slew | same | 0.860 | 0.930 | 1.019 | | extracted, settle bench |
-| Same, eight mismatch samples at tt | same | 0.799 | | 1.319 | | extracted, misses 0.8 to 1.25 |
-| Supply ripple rejection | 50 mVpp at 100 kHz on VDD | 43.9 | 58.9 | 61.4 | dB | extracted |
-| Same, eight mismatch samples at tt | same | 54.3 | | 64.6 | dB | extracted |
-| Supply current | clock running, 1.8 V, 27 C | | 226.7 | | uA | extracted |
-| Test-bus error | 2 us after the freeze, 10 pF, against the node | 0.003 | | 0.075 | mV | extracted |
-| Start-up time | after a 10 us supply ramp | 0 | 0 | 1.81 | us | extracted |
-| Phase margin, each OTA in each phase | | 67.4 | 71.1 | | deg | extracted |
-| THD | 0.6 Vpp at 50 kHz, harmonics 2 to 5 | | -63.0 | -59.3 | dB | extracted |
-| Output offset, untrimmed | VIN at AG | 8.97 | 16.27 | 19.52 | mV | extracted |
-| Output offset spread | eight mismatch samples at tt | | 9.82 | | mV sigma | extracted |
-| Slew test output step | VIN at AG + 0.3 V, TEST 11 | 0.5970 | 0.5975 | 0.5982 | V | extracted, slewtest bench |
-| Slew test step rate, 20 to 80 percent | same | | 0.376 | | V/us | extracted, slewtest bench, dev runs |
-| Output noise, an estimate | 0 to 2.5 MHz | 229 | 281 | 341 | uVrms | model |
-| Model against transistors, gain at 250 kHz | | 0.021 | 0.045 | 0.092 | dB | model and extracted |
-| Gain spread from capacitor mismatch | 250 kHz, sigma | | 0.005 | | dB | model |
+| Passband gain | 20 kHz, 0.3 Vpp | -0.156 | -0.082 | 0.000 | dB | extracted |
+| Gain at the corner | 250 kHz, 0.3 Vpp | -3.147 | -3.093 | -3.006 | dB | extracted |
+| Gain in the stopband | 500 kHz, 0.6 Vpp | -12.335 | -12.335 | -12.263 | dB | extracted |
+| Settling of integrator 2 | 0.6 V step into 1 mV, 2 pF, of a 90 ns phase | 19.1 | 27.4 | 31.0 | ns | extracted, settle bench |
+| Rising slew of integrator 2 | same | 81.5 | 167.7 | 263.1 | V/us | extracted, settle bench |
+| Falling slew of integrator 2 | same | 73.5 | 150.8 | 247.8 | V/us | extracted, settle bench |
+| Rising over falling slew | same | 1.058 | 1.112 | 1.112 |  | extracted, settle bench |
+| Same, eight mismatch samples at tt | same | 1.078 |  | 1.144 |  | extracted |
+| Supply ripple rejection | 50 mVpp at 100 kHz on VDD | 42.4 | 50.5 | 52.2 | dB | extracted |
+| Same, eight mismatch samples at tt | same | 49.1 |  | 51.6 | dB | extracted |
+| Supply current | clock running, 1.8 V, 27 C |  | 204.6 |  | uA | extracted |
+| Test-bus error | 2 us after the freeze, 10 pF, against the node | 0.001 |  | 0.002 | mV | extracted |
+| Start-up time | after a 10 us supply ramp | 0.00 | 0.00 | 1.42 | us | extracted |
+| Phase margin, each OTA in each phase |  | 63.7 | 70.7 |  | deg | extracted |
+| THD | 0.6 Vpp at 50 kHz, harmonics 2 to 5 |  | -62.5 | -59.5 | dB | extracted |
+| Output offset, untrimmed | VIN at AG | 7.92 | 10.25 | 14.51 | mV | extracted |
+| Output offset spread | eight mismatch samples at tt |  | 7.49 |  | mV sigma | extracted |
+| Slew test output step | VIN at AG + 0.3 V, TEST 11 | 0.5948 | 0.5952 | 0.5972 | V | extracted, slewtest bench |
+| Output noise, an estimate | 0 to 2.5 MHz | 227 | 286 | 347 | uVrms | model |
+| Model against transistors, gain at 250 kHz |  | 0.000 | 0.016 | 0.068 | dB | model and extracted |
 | IBIAS pin below VDD | 10 uA | 0.935 | 1.082 | 1.222 | V | schematic, bias bench |
-| Clock non-overlap gap | | 7.04 | 8.84 | 13.26 | ns | schematic, clkgen bench |
+| Clock non-overlap gap |  | 6.43 | 8.75 | 14.52 | ns | schematic, clkgen bench |
+| Early phases ahead of their phases |  | 4.74 | 6.59 | 10.93 | ns | schematic, clkgen bench |
 
-The slew ratio under mismatch and the output noise estimate miss the specification (0.8 to 1.25, and 150 uVrms for the stretch row), and both stand on the open list, signoff/pending, with their attempts in the design notes. The settle bench's stimulus branch lowers the feedback factor from 0.68 to 0.53, so its settling and slew figures are conservative for the filter. The step rate of the slew test comes from the slewtest bench's dev runs (`signoff sim signoff/auctra.toml slewtest --corner C`), because CI prints it without a row.
+The output noise estimate misses the stretch row's 150 uVrms, and the OTA's own static drive ratio under mismatch misses its 0.8 to 1.25 at one of sixteen values. Both stand on the open list, signoff/pending, with their attempts in the design notes. The settle bench's stimulus branch lowers the feedback factor from 0.68 to 0.53, so its settling and slew figures are conservative for the filter.
 
 ## Test modes
 
@@ -84,12 +83,12 @@ The OTA core is drawn (layout/ota.py) and its Magic extraction is what every ben
 
 | Part | Figure | Run |
 |---|---|---|
-| OTA core, DRC (KLayout and Magic) and LVS | no errors, match | CI, 4716583 |
-| OTA core area | 1895 um2 (27.25 by 69.54 um) | CI, 4716583 |
-| OTA open-loop gain, extracted | 60.28 dB at ss_hot, 66.91 dB at ss_cold | CI, 4716583 |
-| Controller, routed on sky130hd | 1353 um2 of cells and taps, 40 percent of the core | CI, 4716583 |
-| Controller, worst setup and hold slack at the slow and fast corners with a 5% derate | 57.53 ns and 0.21 ns | CI, 4716583 |
-| Controller, routing, antenna and DRC violations | 0 | CI, 4716583 |
+| OTA core, DRC (KLayout and Magic) and LVS | no errors, match | CI, 17f7852 |
+| OTA core area | 1955 um2 | CI, 17f7852 |
+| OTA open-loop gain, extracted | 60.68 dB at ss_hot, 64.47 dB at ss_cold | CI, 17f7852 |
+| Controller, routed on sky130hd | 1353 um2 of cells and taps, 40 percent of the core | CI, 17f7852 |
+| Controller, worst setup and hold slack at the slow and fast corners with a 5% derate | 57.53 ns and 0.21 ns | CI, 17f7852 |
+| Controller, routing, antenna and DRC violations | 0 | CI, 17f7852 |
 
 ![Drawn OTA core](ota_layout.png)
 
@@ -99,7 +98,7 @@ Each plot is made by `make datasheet` (scripts/datasheet.py) from `signoff sim` 
 
 ![Magnitude response](datasheet_response.png)
 
-The magnitude response of the model at each corner, with the transistor filter's gain at 20, 250 and 500 kHz as points. The model's corners lie within 0.03 dB of each other at 250 kHz, so the lines overlap, and the transistor points there spread by 0.13 dB.
+The magnitude response of the model at each corner, with the transistor filter's gain at 20, 250 and 500 kHz as points. The model's corners lie close together at 250 kHz, so the lines overlap, and the transistor points there spread by 0.14 dB.
 
 ![Settle steps](datasheet_settle.png)
 
@@ -111,4 +110,4 @@ The output noise density of the model at each corner, an estimate from kT/C and 
 
 ![Supply rejection](datasheet_supply.png)
 
-The supply rejection of the model, with both OTAs and the early switches' channel charge (solid) and with the OTAs alone (dashed), against the ripple bench's transistor figure at 100 kHz (points). The switch term assumes half of each channel's charge on each side, so the solid lines are a bound below the circuit, which cancels much of that charge with its 2 : 1 switch sizes.
+The supply rejection of the model, with both OTAs and the early switches' channel charge (solid) and with the OTAs alone (dashed), against the ripple bench's transistor figure at 100 kHz (points). The early switches' gate level VSW follows VDD by only -29 to -37 dB, so the two lines nearly coincide, and the transistor points lie below them: the model holds no term for the clock edges' timing, which moves with VDD.

@@ -949,7 +949,7 @@ The total was 1.10 mV/V (59.15 dB). VCN, a line referred to VSS, carried 41 perc
 
 The OTA changes above raised the OTA's output noise in its integrating network from 238.12 to 238.64 uVrms (`make noise`, dev runs), and the model's estimate at tt from 287.69 uVrms (commit eef9807) to 288.39 uVrms (dev runs of the model bench). A copy with the clamp devices back at 0.5 um gave 238.43 uVrms, so they account for less than half of the rise and the bias generator's changes for the rest. The floor sources MK and MKN give about 18 percent of the OTA's noise power, so the floor went from 3.75 to 3.5 uA (MK and MKN 1.4 um wide, and the VPTRI replica's source 1.7 um, so the replica still carries six fingers' share of the mirrors' current). The OTA's noise fell to 236.07 uVrms, while the extracted core's least loop margin at ff_hot went from 61.56 to 61.23 degrees and its gain at ss_hot from 60.33 to 60.68 dB (`signoff run signoff/ota.toml -j 1`, dev run, SIGNOFF PASS). The drive currents moved by less than 3 uA.
 
-The table by device on the final circuit (`make noise`, dev run, schematic OTA and bias generator) gives 236.07 uVrms in all, of which the bias generator gives 4.65 uVrms:
+The model's estimate in the CI run of 17f7852 is 285.68 uVrms at tt, against 287.69 uVrms at eef9807, and 227.3 to 346.9 uVrms over the corners, against 229.9 to 348.7 before, so it did not rise. The table by device on the final circuit (`make noise`, dev run, schematic OTA and bias generator) gives 236.07 uVrms in all, of which the bias generator gives 4.65 uVrms:
 
 | Device | Role | Output noise, uVrms | Share of power, % |
 |---|---|---|---|
@@ -979,4 +979,4 @@ The fresh-clone CI run of commit 2c94bb4 (`bash .ci/run` with an empty HOME, CI=
 | device bypass, whole runs | about a quarter less | passband at ff_hot -0.1566 against -0.1556 dB, THD at ss_cold -63.21 against -63.03 dB, offset at tt 10.27 against 10.25 mV, settle ratio at tt 1.113 against 1.112; ripple at tt 49.83 against 50.46 dB, at ss_cold 49.22 against 49.89 dB, and at ff_hot 46.74 against 42.41 dB |
 | reltol 1e-5 without bypass, ripple at ff_hot | 551 s | 42.20 dB, so the deck's 42.41 dB stands and bypass is wrong for the ripple figure |
 
-The whole-filter gain, offset, THD, start-up, bus, slew-test and supply decks were then given device bypass, and the ripple deck kept every device evaluated. The fresh-clone CI run of that commit (0547ae5) took 166.3 CPU-minutes and failed: at ff_hot the testbus bench saw a clock phase of 0.012 ns while the test code entered a bus mode, and the slew test's clock left the record, so bypass let the clock generator's logic glitch on a freeze edge. Bypass was removed from every deck. The run stays over its budget at about 185 CPU-minutes on this machine, and the overrun stands on the open list as ci_time. The ripple bench's twelve 55.5 us runs are 38 percent of it, and five ripple periods at eight mismatch samples leave no run to drop, so a cut has to come from the cost of each time point, for example fewer devices switching at each clock edge.
+The whole-filter gain, offset, THD, start-up, bus, slew-test and supply decks were then given device bypass, and the ripple deck kept every device evaluated. The fresh-clone CI run of that commit (0547ae5) took 166.3 CPU-minutes and failed: at ff_hot the testbus bench saw a clock phase of 0.012 ns while the test code entered a bus mode, and the slew test's clock left the record, so bypass let the clock generator's logic glitch on a freeze edge. Bypass was removed from every deck. The CI run of 17f7852, without bypass, took 176.0 CPU-minutes (23.7 minutes on eight cores), still over the budget, and the overrun stands on the open list as ci_time. The ripple bench's twelve 55.5 us runs are 38 percent of it, and five ripple periods at eight mismatch samples leave no run to drop, so a cut has to come from the cost of each time point, for example fewer devices switching at each clock edge.
