@@ -160,12 +160,17 @@ def test_complex_columns_are_joined(tmp_path):
     assert columns["cin"][0] == 3.0
 
 
-def test_supply_table_without_gate_column_fails(tmp_path):
+def write_small_signal_tables(folder):
+    """The OTA deck's gm, gout and drive tables, each with a plain, valid answer."""
     for name, header in (("gm.txt", "frequency gm gm cin cin"), ("gout.txt", "frequency gout gout")):
         rows = "\n".join(f" {f} 1e-3 0 1e-13 0" if name == "gm.txt" else f" {f} 1e-6 0" for f in (1, 10, 1e6))
-        (tmp_path / name).write_text(f" {header}\n{rows}\n")
+        (folder / name).write_text(f" {header}\n{rows}\n")
     rows = "\n".join(f" {t} {v} {i}" for t, v, i in ((0, -0.4, 1e-4), (1, 0.0, 0.0), (2, 0.4, -1e-4)))
-    (tmp_path / "drive.txt").write_text(f" time input drive\n{rows}\n")
+    (folder / "drive.txt").write_text(f" time input drive\n{rows}\n")
+
+
+def test_supply_table_without_gate_column_fails(tmp_path):
+    write_small_signal_tables(tmp_path)
     for name in ("noise1.txt", "noise2.txt"):
         (tmp_path / name).write_text(" frequency onoise_spectrum\n 1 1e-9\n 10 1e-9\n 100 1e-9\n")
     (tmp_path / "supply.txt").write_text(" frequency supply supply\n 1e3 1e-3 0\n 1e4 1e-3 0\n 1e5 1e-3 0\n")
@@ -174,11 +179,7 @@ def test_supply_table_without_gate_column_fails(tmp_path):
 
 
 def test_ota_without_noise_tables_fails(tmp_path):
-    for name, header in (("gm.txt", "frequency gm gm cin cin"), ("gout.txt", "frequency gout gout")):
-        rows = "\n".join(f" {f} 1e-3 0 1e-13 0" if name == "gm.txt" else f" {f} 1e-6 0" for f in (1, 10, 1e6))
-        (tmp_path / name).write_text(f" {header}\n{rows}\n")
-    rows = "\n".join(f" {t} {v} {i}" for t, v, i in ((0, -0.4, 1e-4), (1, 0.0, 0.0), (2, 0.4, -1e-4)))
-    (tmp_path / "drive.txt").write_text(f" time input drive\n{rows}\n")
+    write_small_signal_tables(tmp_path)
     with pytest.raises(BlockError, match="noise1.txt: no output"):
         read_ota(tmp_path)
 

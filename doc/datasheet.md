@@ -110,4 +110,4 @@ The output noise density of the model at each corner, an estimate from kT/C and 
 
 ![Supply rejection](datasheet_supply.png)
 
-The supply rejection of the model, with both OTAs and the early switches' channel charge (solid) and with the OTAs alone (dashed), against the ripple bench's transistor figure at 100 kHz (points). The early switches' gate level VSW follows VDD by only -29 to -37 dB, so the two lines nearly coincide, and the transistor points lie below them: the model holds no term for the clock edges' timing, which moves with VDD.
+The supply rejection of the model, with both OTAs and the early switches' channel charge (solid) and with the OTAs alone (dashed), against the ripple bench's transistor figure at 100 kHz (points). The switch term, scaled by VSW's supply gain, is small and partly cancels the OTAs' term, so the solid lines lie about 2 dB above the dashed ones. The transistor points lie 12 to 27 dB below the model, because the transistors keep a supply path that the model does not hold, for example the clock edges' timing, which moves with VDD.
