@@ -10,7 +10,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 CROSSING_CONFIG := runs/crossings.toml
 CROSSINGS := $(foreach process,ss ff,$(foreach supply,1v7 1v9,$(foreach temp,cold hot,$(foreach passives,low high,$(process)_$(supply)_$(temp)_$(passives)))))
-CROSSING_BENCHES := testbus clkgen stability bias
+CROSSING_BENCHES := testbus buslow bushigh clkgen stability bias
 RIPPLE_CROSSINGS := ss_1v7_cold_low ss_1v7_cold_high ss_1v9_cold_low ss_1v9_cold_high
 CROSSING_JOBS ?= 2
 

@@ -11,6 +11,8 @@ SELECT_LEAD_S = 5e-9
 VOUT_LEAD_S = 2e-9
 FROZEN_S = 1e-6
 BUS_READ_S = 2e-6
+PAD_START_MIN_V = 1.0
+LOGIC_HIGH = 0.75
 SELECT_HIGH = 0.9
 SETTLE_BAND_V = 1e-3
 SETTLE_LIMIT_S = 80e-9
@@ -311,6 +313,59 @@ def testbus(table):
     return {"error_mv": errors, "phase_min_ns": 1e9 * worst(lengths, min)}
 
 
+def bus_from_pad(table):
+    """One integrator on the bus 2 us after its freeze, from a pad that starts far from the node."""
+    time = table["time"]
+
+    # Find the one select that rises and the node that it shows
+    # Take a logic high at three quarters of the swing, because the controller's outputs sit
+    # at mid-rail while its RTL is still unknown at the start of the record.
+    high = LOGIC_HIGH * np.max(table["p1"])
+    targets = {"sel1": ("v1", "frz2", "p2"), "sel2": ("v2", "frz1", "p1")}
+    joins = {name: crossings(time, table[name], high, +1) for name in targets}
+    shown = [name for name, times in joins.items() if times.size]
+    if len(shown) != 1 or joins[shown[0]].size != 1:
+        counts = ", ".join(f"{name.upper()} {times.size}" for name, times in joins.items())
+        raise MeasureError(f"expected one select to rise once, found rises of {counts}")
+    select = shown[0]
+    node, freeze_name, phase = targets[select]
+    join = joins[select][0]
+
+    # Take the freeze as the last rise of its line before the select
+    freezes = crossings(time, table[freeze_name], high, +1)
+    freezes = freezes[freezes < join]
+    if not freezes.size:
+        raise MeasureError(f"{freeze_name.upper()} does not rise before {select.upper()}")
+    freeze = freezes[-1]
+
+    # Take the node's normal-mode value just before the select joins the pad to it
+    # The frozen phase starts as an ordinary hold phase, so the node holds its normal-mode value
+    # there. The hold phase before the freeze would do as well once the filter has settled, but
+    # at 7 us it still moves by about 0.6 mV a cycle at ff_hot.
+    level = half_level(table[phase])
+    held = [start for start, end in held_phases(time, table[phase], level, FROZEN_S) if start < join < end]
+    if not held:
+        raise MeasureError(f"{select.upper()} rises outside a frozen {phase.upper()}")
+    if join - SELECT_LEAD_S <= held[0]:
+        raise MeasureError(f"{select.upper()} rises before the frozen {phase.upper()} has settled")
+    normal = sample(time, table[node], join - SELECT_LEAD_S)[0]
+
+    # Check that the select joins a pad far from the node
+    start = abs(sample(time, table["tbus"], join)[0] - sample(time, table[node], join)[0])
+    if start < PAD_START_MIN_V:
+        raise MeasureError(f"the pad starts {start:.3f} V from {node.upper()}, less than {PAD_START_MIN_V} V")
+
+    # Read the bus 2 us after the freeze
+    read = freeze + BUS_READ_S
+    if read > time[-1]:
+        raise MeasureError(f"record ends {1e6 * (read - time[-1]):.3g} us before the bus read")
+    for line in (select, freeze_name, phase):
+        if sample(time, table[line], read)[0] < high:
+            raise MeasureError(f"{line.upper()} is not high when the bus is read")
+    bus = sample(time, table["tbus"], read)[0]
+    return {"error_mv": 1e3 * abs(bus - normal)}
+
+
 def last_exit(times, values, final, band, origin):
     """Time after origin of the last sample outside band around final."""
     outside = np.nonzero(np.abs(values - final) > band)[0]
@@ -454,6 +509,7 @@ COLUMNS = {
     "settle": ("p2", "frz2", "v2"),
     "slewtest": ("p2", "vout", "step"),
     "testbus": ("p1", "p2", "v1", "v2", "tbus", "sel1", "sel2"),
+    "buspad": ("p1", "p2", "v1", "v2", "tbus", "frz1", "frz2", "sel1", "sel2"),
     "startup": ("vsupply", "p2", "idd", "vbn", "v1", "v2", "ag"),
     "stability": ("frequency", "gap_re", "gap_im"),
 }
@@ -461,7 +517,7 @@ COLUMNS = {
 HANDLERS = {
     "passband": passband, "corner": corner, "response": response, "thd": thd,
     "ripple": ripple, "offset": offset, "settle": settle, "slewtest": slewtest,
-    "testbus": testbus, "stability": stability,
+    "testbus": testbus, "buspad": bus_from_pad, "stability": stability,
 }
 
 CORNER_HANDLERS = {"startup": startup}

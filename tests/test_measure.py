@@ -427,6 +427,132 @@ def test_bus_with_select_not_fully_high_fails(tmp_path):
         measure_bus(tmp_path, record)
 
 
+# Bus from a far pad
+PAD_CASES = {
+    "sel1": {"node": "v1", "freeze": "frz2", "phase": "p2", "freeze_at": 7.1e-6, "level": AG + 0.3, "pad": 0.0},
+    "sel2": {"node": "v2", "freeze": "frz1", "phase": "p1", "freeze_at": 7.2e-6, "level": AG - 0.3, "pad": VDD},
+}
+
+
+def pad_record(select, error, shift=0.0, drift=0.0, end=9.3e-6, join_delay=0.2e-6, pad=None):
+    """One integrator frozen in its hold phase and joined to a pad that starts at a rail.
+
+    The node drifts by drift a cycle up to the freeze, moves by shift once the pad joins it,
+    and the bus settles to the moved node plus error.
+    """
+    case = PAD_CASES[select]
+    time = np.arange(0, end, 1e-9)
+    p1, p2 = clock_phases(time)
+    freeze_at = case["freeze_at"]
+    held, other = (p2, p1) if case["phase"] == "p2" else (p1, p2)
+    held[time >= freeze_at + 5e-9] = VDD
+    other[time >= freeze_at + 5e-9] = 0.0
+    node = case["level"] + drift * np.floor((time - freeze_at) / PERIOD)
+    node[time >= freeze_at] = case["level"]
+    join = freeze_at + join_delay
+    node[time >= join] += shift
+    start = case["pad"] if pad is None else pad
+    settle = np.exp(-np.clip(time - join, 0, None) / 50e-9)
+    tbus = np.where(time < join, start, node + error + (start - node - error) * settle)
+    record = {"time": time, "p1": p1, "p2": p2, "v1": np.full_like(time, AG), "v2": np.full_like(time, AG),
+              "tbus": tbus, "frz1": np.zeros_like(time), "frz2": np.zeros_like(time),
+              "sel1": np.zeros_like(time), "sel2": np.zeros_like(time)}
+    record[case["node"]] = node
+    record[case["freeze"]][time >= freeze_at] = VDD
+    record[select][time >= join] = VDD
+    # Show the controller's unknown outputs at start-up, before its reset is released
+    for line in ("frz1", "frz2", "sel1", "sel2"):
+        record[line][time < 0.1e-6] = VDD / 2
+    record["frz1"][(time > 0.1e-6) & (time < 0.2e-6)] = VDD
+    return record
+
+
+def measure_pad(tmp_path, record):
+    return benches.measure("buspad", write_wave(tmp_path / "wave.txt", record))
+
+
+@pytest.mark.parametrize("select, error", [("sel1", 0.5e-3), ("sel1", -3e-3), ("sel2", 3e-3), ("sel2", -0.5e-3)])
+def test_pad_error_against_the_node(tmp_path, select, error):
+    figures = measure_pad(tmp_path, pad_record(select, error))
+    assert figures["error_mv"] == pytest.approx(1e3 * abs(error), abs=1e-4)
+
+
+@pytest.mark.parametrize("select", ["sel1", "sel2"])
+def test_pad_counts_a_node_that_lost_charge(tmp_path, select):
+    figures = measure_pad(tmp_path, pad_record(select, 0.0, shift=-4e-3))
+    assert figures["error_mv"] == pytest.approx(4.0, abs=1e-4)
+
+
+def test_pad_ignores_the_settling_before_the_freeze(tmp_path):
+    # Drift by 1 mV a cycle until the freeze, which holds the node where the last cycle left it
+    figures = measure_pad(tmp_path, pad_record("sel1", 0.3e-3, drift=1e-3))
+    assert figures["error_mv"] == pytest.approx(0.3, abs=1e-4)
+
+
+def test_pad_ignores_the_kick_at_the_freeze(tmp_path):
+    record = pad_record("sel2", 0.3e-3)
+    time = record["time"]
+    kicked = (time >= 7.2e-6) & (time < 7.25e-6)
+    record["v2"][kicked] += 3e-3
+    figures = measure_pad(tmp_path, record)
+    assert figures["error_mv"] == pytest.approx(0.3, abs=1e-4)
+
+
+def test_pad_select_at_the_phase_edge_fails(tmp_path):
+    with pytest.raises(MeasureError, match="SEL1 rises before the frozen P2 has settled"):
+        measure_pad(tmp_path, pad_record("sel1", 0.0, join_delay=7e-9))
+
+
+def test_pad_is_read_two_us_after_the_freeze(tmp_path):
+    record = pad_record("sel1", 0.5e-3)
+    # Leave a 10 mV error until 2.05 us after the freeze, which a read 2 us after the select would miss
+    time = record["time"]
+    late = (time > 7.3e-6) & (time < 7.1e-6 + 2.05e-6)
+    record["tbus"][late] += 10e-3
+    figures = measure_pad(tmp_path, record)
+    assert figures["error_mv"] == pytest.approx(10.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("select", ["sel1", "sel2"])
+def test_pad_near_the_node_fails(tmp_path, select):
+    record = pad_record(select, 0.0, pad=PAD_CASES[select]["level"] - 0.5)
+    with pytest.raises(MeasureError, match=f"the pad starts 0.500 V from {PAD_CASES[select]['node'].upper()}"):
+        measure_pad(tmp_path, record)
+
+
+def test_pad_with_both_selects_fails(tmp_path):
+    record = pad_record("sel1", 0.0)
+    record["sel2"] = record["sel1"].copy()
+    with pytest.raises(MeasureError, match="expected one select to rise once, found rises of SEL1 1, SEL2 1"):
+        measure_pad(tmp_path, record)
+
+
+def test_pad_without_select_fails(tmp_path):
+    record = pad_record("sel2", 0.0)
+    record["sel2"][:] = 0.0
+    with pytest.raises(MeasureError, match="found rises of SEL1 0, SEL2 0"):
+        measure_pad(tmp_path, record)
+
+
+def test_pad_with_swapped_freeze_fails(tmp_path):
+    record = pad_record("sel1", 0.0)
+    record["frz1"], record["frz2"] = record["frz2"], np.zeros_like(record["time"])
+    with pytest.raises(MeasureError, match="FRZ2 does not rise before SEL1"):
+        measure_pad(tmp_path, record)
+
+
+def test_pad_read_past_the_end_fails(tmp_path):
+    with pytest.raises(MeasureError, match="record ends .* before the bus read"):
+        measure_pad(tmp_path, pad_record("sel2", 0.0, end=9.1e-6))
+
+
+def test_pad_with_select_dropped_before_the_read_fails(tmp_path):
+    record = pad_record("sel2", 0.0)
+    record["sel2"][record["time"] > 9.0e-6] = 0.0
+    with pytest.raises(MeasureError, match="SEL2 is not high when the bus is read"):
+        measure_pad(tmp_path, record)
+
+
 # Stability
 def loop_columns(freq, poles, gain=1e3):
     loop = gain / np.prod([1 + 1j * freq / pole for pole in poles], axis=0)
