@@ -157,3 +157,8 @@ The plan was reviewed before design work by readers who had taken no part in it 
      - major
      - VCN, a line referred to VSS, carried 41 percent of the supply ripple, because its source stood near the edge of saturation. On YR its node is stiffer, and the row is at least 63.9 dB at every corner and crossing (CI run of 17f7852). The fault drives VCN to VDD and the faults check caught it at 48.2 dB.
      - ota bench, row ota_supply_rejection at every corner and crossing; faults check, fault_circuit_model
+   * - 30
+     - A 10 pF pad left at a rail moves the held integrator value, 3.2 and 16.4 mV at ff_hot.
+     - major
+     - A 10.9 kOhm poly resistor limits the pad's current.
+     - buslow and bushigh benches, rows bus_error_pad_low and bus_error_pad_high (design notes)

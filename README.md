@@ -17,53 +17,55 @@ Integrator 1 integrates in P1 and integrator 2 in P2, and the ADC samples VOUT a
 
 ## Results
 
-Every figure below comes from the CI run of commit 17f7852 (`bash .ci/run` in a fresh clone with an empty HOME, which runs `make check`: `signoff run` on signoff/auctra.toml, signoff/crossings.toml and signoff/ota.toml) over the corners tt, ss_hot, ss_cold and ff_hot, and eight mismatch samples at tt where a row asks for them. Both OTAs are the extraction of the drawn core (Magic, capacitance only, fingers merged), so every figure that passes through the OTA is extracted. The bias generator, clock generator, switch network and test-bus mux are schematics with junction areas and estimated wire loads. The model's figures come from the model at each corner, fed by its own block simulations of the extracted OTA and the bias generator. The filter's run ended SIGNOFF OPEN, with the one row that misses on the open list, signoff/pending, and the crossings' and the drawn OTA's runs ended SIGNOFF PASS. signoff/crossings.toml holds the settle, drive and OTA rows at the 16 crossings of the specification's ranges, and doc/crossings.md gives its figures and those of `make crossings`.
+Every figure below comes from the CI run of commit 43a182f (`bash .ci/run` in a fresh clone with an empty HOME, which runs `make check`: `signoff run` on signoff/auctra.toml, signoff/crossings.toml and signoff/ota.toml) over the corners tt, ss_hot, ss_cold and ff_hot, and eight mismatch samples at tt where a row asks for them. Both OTAs are the extraction of the drawn core (Magic, capacitance only, fingers merged), so every figure that passes through the OTA is extracted. The bias generator, clock generator, switch network and test-bus mux are schematics with junction areas and estimated wire loads. The model's figures come from the model at each corner, fed by its own block simulations of the extracted OTA and the bias generator. The filter's run ended SIGNOFF OPEN, with the one row that misses on the open list, signoff/pending, and the crossings' and the drawn OTA's runs ended SIGNOFF PASS. signoff/crossings.toml holds the settle, drive and OTA rows at the 16 crossings of the specification's ranges, and doc/crossings.md gives its figures and those of `make crossings`.
 
 | Row | Limit | Worst figure | Where | Status | Source | Run |
 |---|---|---|---|---|---|---|
-| Gain at 20 kHz | -0.25 to 0.25 dB | -0.156 dB | ff_hot | met | extracted | CI, 17f7852 |
-| Gain at 250 kHz | -3.35 to -2.65 dB | -3.147 dB | ff_hot | met | extracted | CI, 17f7852 |
-| Gain at 500 kHz, at tt | -14 to -11 dB | -12.335 dB | tt | met | extracted | CI, 17f7852 |
-| Gain at 500 kHz, every corner | -14 to -11 dB | -12.335 to -12.263 dB | all | met | extracted | CI, 17f7852 |
-| Settling time, 0.6 V step into 1 mV | at most 80 ns | 31.03 ns | ss_cold | met | extracted | CI, 17f7852 |
-| Tail against a 1 us frozen phase | at most 1 mV | 0.022 mV | ff_hot | met | extracted | CI, 17f7852 |
-| Rising slew rate | at least 60 V/us | 81.5 V/us | ss_cold | met | extracted | CI, 17f7852 |
-| Falling slew rate | at least 60 V/us | 73.5 V/us | ss_cold | met | extracted | CI, 17f7852 |
-| Rising over falling slew rate | 0.8 to 1.25 | 1.058 to 1.112 | all | met | extracted | CI, 17f7852 |
-| Same, under mismatch | 0.8 to 1.25 | 1.078 to 1.144 | tt, 8 samples | met | extracted | CI, 17f7852 |
-| Supply ripple rejection | at least 40 dB | 42.41 dB | ff_hot | met | extracted | CI, 17f7852 |
-| Same, under mismatch | at least 40 dB | 49.13 dB | tt sample 2 | met | extracted | CI, 17f7852 |
-| Test-bus error | at most 2 mV | 0.209 mV | ff_hot | met | extracted | CI, 17f7852 |
-| Shortest clock phase through the bus modes | at least 80 ns | 82.4 ns | ss_cold | met | extracted | CI, 17f7852 |
-| Supply current | at most 300 uA | 204.6 uA | tt | met | extracted | CI, 17f7852 |
-| Phase margin, each OTA in each phase | at least 60 deg | 63.7 deg | ff_hot | met | extracted | CI, 17f7852 |
-| Phase margin, OTA2 after the ADC lets go | at least 60 deg | 63.7 deg | ff_hot | met | extracted | CI, 17f7852 |
-| Start-up time | at most 20 us | 1.42 us | ss_cold | met | extracted | CI, 17f7852 |
-| Slew test output step | 0.583 to 0.618 V | 0.5948 to 0.5972 V | all | met | extracted | CI, 17f7852 |
-| Model against transistors, gain at 250 kHz | at most 0.3 dB | 0.068 dB | ss_cold | met | model and extracted | CI, 17f7852 |
-| Controller testbench failures | at most 0 | 0 |  | met | RTL in Icarus | CI, 17f7852 |
-| Controller outputs unknown after reset | at most 0 | 0 |  | met | RTL in Icarus | CI, 17f7852 |
-| Controller worst setup slack, slow and fast, 5% derate | at least 0 ns | 57.529 ns |  | met | routed, sky130hd | CI, 17f7852 |
-| Controller worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.210 ns |  | met | routed, sky130hd | CI, 17f7852 |
-| Controller routing, antenna and DRC violations | at most 0 | 0 |  | met | routed, sky130hd | CI, 17f7852 |
-| THD at 0.6 Vpp and 50 kHz (stretch) | at most -55 dB | -59.5 dB | ff_hot | met | extracted | CI, 17f7852 |
-| Output noise, an estimate (stretch) | at most 150 uVrms | 227.3 to 346.9 uVrms | all | missed, open | model | CI, 17f7852 |
-| Output offset (reported) | none | 7.9 to 14.5 mV | all | measured | extracted | CI, 17f7852 |
-| Output offset spread (reported) | none | 7.5 mV sigma | tt | measured | extracted | CI, 17f7852 |
-| OTA gain | at least 60 dB | 60.68 dB | ss_hot | met | extracted | CI, 17f7852 |
-| OTA Gm | at least 0.7 mS | 0.820 mS | ss_hot | met | extracted | CI, 17f7852 |
-| OTA supply rejection at 100 kHz | at least 60 dB | 68.0 dB | ss_hot | met | extracted | CI, 17f7852 |
-| OTA current at 0.3 V of input, up and down | at least 200 uA | 342.2 and 292.6 uA | ss_cold | met | extracted | CI, 17f7852 |
-| OTA current at 0.1 V of input, up and down | at least 150 uA | 161.0 and 161.8 uA | ss_hot | met | extracted | CI, 17f7852 |
-| OTA current at 0.4 V of input, up and down | at least 300 uA | 343.4 and 301.4 uA | ss_cold | met | extracted | CI, 17f7852 |
-| OTA current still rising at 0.4 V, up and down | at least 0 uA over the last 50 mV | 0.15 and 3.68 uA | ss_cold | met | extracted | CI, 17f7852 |
-| OTA up over down current at 0.1 V and 0.4 V | 0.8 to 1.25 | 0.994 to 1.163 | all | met | extracted | CI, 17f7852 |
-| Same, under mismatch | 0.8 to 1.25 | 0.904 to 1.267, 1 of 16 outside | tt | missed, open | extracted | CI, 17f7852 |
-| OTA phase margin, switches as resistors | at least 60 deg | 61.2 deg | ff_hot | met | extracted | CI, 17f7852 |
-| IBIAS headroom to VDD | at least 0.4 V | 0.935 V | ss_cold | met | schematic | CI, 17f7852 |
-| Clock non-overlap gap | 5 to 15 ns | 6.43 to 14.52 ns | ff_hot, ss_cold | met | schematic | CI, 17f7852 |
-| Early-phase advance | at least 1 ns | 4.74 ns | ff_hot | met | schematic | CI, 17f7852 |
-| PS and PA overlap | at most 0 ns | 0 ns | all | met | schematic | CI, 17f7852 |
+| Gain at 20 kHz | -0.25 to 0.25 dB | -0.154 dB | ff_hot | met | extracted | CI, 43a182f |
+| Gain at 250 kHz | -3.35 to -2.65 dB | -3.147 dB | ff_hot | met | extracted | CI, 43a182f |
+| Gain at 500 kHz, at tt | -14 to -11 dB | -12.336 dB | tt | met | extracted | CI, 43a182f |
+| Gain at 500 kHz, every corner | -14 to -11 dB | -12.336 to -12.258 dB | all | met | extracted | CI, 43a182f |
+| Settling time, 0.6 V step into 1 mV | at most 80 ns | 31.03 ns | ss_cold | met | extracted | CI, 43a182f |
+| Tail against a 1 us frozen phase | at most 1 mV | 0.021 mV | ff_hot | met | extracted | CI, 43a182f |
+| Rising slew rate | at least 60 V/us | 81.5 V/us | ss_cold | met | extracted | CI, 43a182f |
+| Falling slew rate | at least 60 V/us | 73.5 V/us | ss_cold | met | extracted | CI, 43a182f |
+| Rising over falling slew rate | 0.8 to 1.25 | 1.058 to 1.112 | all | met | extracted | CI, 43a182f |
+| Same, under mismatch | 0.8 to 1.25 | 1.078 to 1.140 | tt, 8 samples | met | extracted | CI, 43a182f |
+| Supply ripple rejection | at least 40 dB | 42.39 dB | ff_hot | met | extracted | CI, 43a182f |
+| Same, under mismatch | at least 40 dB | 49.07 dB | tt sample 2 | met | extracted | CI, 43a182f |
+| Test-bus error | at most 2 mV | 0.038 mV | ff_hot | met | extracted | CI, 43a182f |
+| Test-bus error, integrator 1 from a pad at VSS | at most 2 mV | 0.052 mV | ss_hot | met | extracted | CI, 43a182f |
+| Test-bus error, integrator 2 from a pad at VDD | at most 2 mV | 0.195 mV | ff_hot | met | extracted | CI, 43a182f |
+| Shortest clock phase through the bus modes | at least 80 ns | 82.5 ns | ss_cold | met | extracted | CI, 43a182f |
+| Supply current | at most 300 uA | 204.6 uA | tt | met | extracted | CI, 43a182f |
+| Phase margin, each OTA in each phase | at least 60 deg | 63.7 deg | ff_hot | met | extracted | CI, 43a182f |
+| Phase margin, OTA2 after the ADC lets go | at least 60 deg | 63.7 deg | ff_hot | met | extracted | CI, 43a182f |
+| Start-up time | at most 20 us | 1.42 us | ss_cold | met | extracted | CI, 43a182f |
+| Slew test output step | 0.583 to 0.618 V | 0.5948 to 0.5972 V | all | met | extracted | CI, 43a182f |
+| Model against transistors, gain at 250 kHz | at most 0.3 dB | 0.071 dB | ss_cold | met | model and extracted | CI, 43a182f |
+| Controller testbench failures | at most 0 | 0 |  | met | RTL in Icarus | CI, 43a182f |
+| Controller outputs unknown after reset | at most 0 | 0 |  | met | RTL in Icarus | CI, 43a182f |
+| Controller worst setup slack, slow and fast, 5% derate | at least 0 ns | 57.529 ns |  | met | routed, sky130hd | CI, 43a182f |
+| Controller worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.210 ns |  | met | routed, sky130hd | CI, 43a182f |
+| Controller routing, antenna and DRC violations | at most 0 | 0 |  | met | routed, sky130hd | CI, 43a182f |
+| THD at 0.6 Vpp and 50 kHz (stretch) | at most -55 dB | -59.4 dB | ff_hot | met | extracted | CI, 43a182f |
+| Output noise, an estimate (stretch) | at most 150 uVrms | 227.3 to 346.9 uVrms | all | missed, open | model | CI, 43a182f |
+| Output offset (reported) | none | 7.9 to 14.5 mV | all | measured | extracted | CI, 43a182f |
+| Output offset spread (reported) | none | 7.5 mV sigma | tt | measured | extracted | CI, 43a182f |
+| OTA gain | at least 60 dB | 60.68 dB | ss_hot | met | extracted | CI, 43a182f |
+| OTA Gm | at least 0.7 mS | 0.820 mS | ss_hot | met | extracted | CI, 43a182f |
+| OTA supply rejection at 100 kHz | at least 60 dB | 68.0 dB | ss_hot | met | extracted | CI, 43a182f |
+| OTA current at 0.3 V of input, up and down | at least 200 uA | 342.2 and 292.6 uA | ss_cold | met | extracted | CI, 43a182f |
+| OTA current at 0.1 V of input, up and down | at least 150 uA | 161.0 and 161.8 uA | ss_hot | met | extracted | CI, 43a182f |
+| OTA current at 0.4 V of input, up and down | at least 300 uA | 343.4 and 301.4 uA | ss_cold | met | extracted | CI, 43a182f |
+| OTA current still rising at 0.4 V, up and down | at least 0 uA over the last 50 mV | 0.15 and 3.68 uA | ss_cold | met | extracted | CI, 43a182f |
+| OTA up over down current at 0.1 V and 0.4 V | 0.8 to 1.25 | 0.994 to 1.163 | all | met | extracted | CI, 43a182f |
+| Same, under mismatch | 0.8 to 1.25 | 0.904 to 1.267, 1 of 16 outside | tt | missed, open | extracted | CI, 43a182f |
+| OTA phase margin, switches as resistors | at least 60 deg | 61.2 deg | ff_hot | met | extracted | CI, 43a182f |
+| IBIAS headroom to VDD | at least 0.4 V | 0.935 V | ss_cold | met | schematic | CI, 43a182f |
+| Clock non-overlap gap | 5 to 15 ns | 6.43 to 14.52 ns | ff_hot, ss_cold | met | schematic | CI, 43a182f |
+| Early-phase advance | at least 1 ns | 4.74 ns | ff_hot | met | schematic | CI, 43a182f |
+| PS and PA overlap | at most 0 ns | 0 ns | all | met | schematic | CI, 43a182f |
 
 Each planted fault was caught in the same run: fault_circuit (the VPTRI replica's length in the bias generator) by ota_drive_up_small at 91.6 uA, fault_circuit_model (the VCN level device's gate on VBN) by ota_supply_rejection at 48.2 dB, fault_logic (the two test-bus selects swapped) by logic_bench with 1524 failures, and fault_layout (an input finger's gate on the wrong net) by LVS.
 
@@ -73,12 +75,12 @@ The settle bench lowers the feedback factor from 0.68 to 0.53 with its 0.6 pF st
 
 | Check | Result | Run |
 |---|---|---|
-| DRC, KLayout and Magic | no errors | CI, 17f7852 |
-| LVS against circuit/ota.spice | match | CI, 17f7852 |
-| Area | 1955 um2 | CI, 17f7852 |
-| Open-loop gain, extracted | at least 60.68 dB (ss_hot) | CI, 17f7852 |
-| Least loop margin, extracted | 61.23 deg (ff_hot) | CI, 17f7852 |
-| Planted layout fault (an input gate on the wrong net) | caught by LVS | CI, 17f7852 |
+| DRC, KLayout and Magic | no errors | CI, 43a182f |
+| LVS against circuit/ota.spice | match | CI, 43a182f |
+| Area | 1955 um2 | CI, 43a182f |
+| Open-loop gain, extracted | at least 60.68 dB (ss_hot) | CI, 43a182f |
+| Least loop margin, extracted | 61.23 deg (ff_hot) | CI, 43a182f |
+| Planted layout fault (an input gate on the wrong net) | caught by LVS | CI, 43a182f |
 
 ![Drawn OTA core](doc/ota_layout.png)
 
@@ -88,9 +90,9 @@ flow/run.sh takes rtl/auctra_ctrl.sv through the kit's OpenROAD flow scripts for
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Worst setup slack, both corners | at least 0 ns | 57.529 ns (slow) | CI, 17f7852 |
-| Worst hold slack, both corners | at least 0 ns | 0.210 ns (fast) | CI, 17f7852 |
-| Routing, antenna, electrical and DRC violations | at most 0 | 0 | CI, 17f7852 |
+| Worst setup slack, both corners | at least 0 ns | 57.529 ns (slow) | CI, 43a182f |
+| Worst hold slack, both corners | at least 0 ns | 0.210 ns (fast) | CI, 43a182f |
+| Routing, antenna, electrical and DRC violations | at most 0 | 0 | CI, 43a182f |
 | Cells, without fill and taps | none | 105 (28 registers, 14 repair buffers, 6 in the clock tree), 1295 um2 | make flow, d784252 |
 | Die | none | 64.27 by 64.27 um, with cells and taps on 40% of the core | make flow, d784252 |
 | CPU time of the whole run | none | 98 s, one thread | make flow, d784252 |
@@ -108,7 +110,7 @@ flow/run.sh takes rtl/auctra_ctrl.sv through the kit's OpenROAD flow scripts for
 | Analog top | circuit/auctra.spice | VIN AG CLK IBIAS FRZ1 FRZ2 SEL1 SEL2 STEP VOUT TBUS VDD VSS |
 | Test-mode controller | rtl/auctra_ctrl.sv | clk rst_n test[1:0] frz1 frz2 sel1 sel2 step |
 
-The clock generator takes VBN for its current-starved delay cells and VSW for its early-phase drivers. The bias generator makes VSW, the early switches' gate level, one native diode's Vgs over AG, so it does not follow VDD, and it makes the clamp and pair-drain levels of the OTA from a replica of the OTA's tail on AG. The diode sends about 10 uA into the AG pin, which your AG source must sink. Each summing-node switch is a transmission gate of a native NMOS and an lvt PMOS in a well on VSW, driven by P1E or P2E and their complements. The network makes its own hold phase for C_H from P2, so C_H (2 pF) loads V2 from about 2 ns after P2 falls, once the ADC has sampled, until P2 rises again. C_L1 is 4.4 pF. The early switches on AG and the summing nodes have no dummies. The unit capacitors of the network are typed out by circuit/gen_scnet.py, which rewrites only the marked section of circuit/scnet.spice. layout/merge.py writes the merged extraction that the benches simulate. Every other line of the circuit files is written by hand.
+The clock generator takes VBN for its current-starved delay cells and VSW for its early-phase drivers. The bias generator makes VSW, the early switches' gate level, one native diode's Vgs over AG, so it does not follow VDD, and it makes the clamp and pair-drain levels of the OTA from a replica of the OTA's tail on AG. The diode sends about 10 uA into the AG pin, which your AG source must sink. Each summing-node switch is a transmission gate of a native NMOS and an lvt PMOS in a well on VSW, driven by P1E or P2E and their complements. The test-bus mux's two transmission gates reach TBUS through one poly resistor of 10.9 kOhm (9.1 to 12.8 kOhm over the corners), so a pad left at a rail draws at most about 150 uA and cannot pull a summing node far enough past AG for its off switches to conduct. The network makes its own hold phase for C_H from P2, so C_H (2 pF) loads V2 from about 2 ns after P2 falls, once the ADC has sampled, until P2 rises again. C_L1 is 4.4 pF. The early switches on AG and the summing nodes have no dummies. The unit capacitors of the network are typed out by circuit/gen_scnet.py, which rewrites only the marked section of circuit/scnet.spice. layout/merge.py writes the merged extraction that the benches simulate. Every other line of the circuit files is written by hand.
 
 ## Filter model
 
@@ -149,41 +151,43 @@ make typical
 
 `make datasheet` plots the datasheet's curves into doc/ from `signoff sim` runs of the model at every corner and of the settle bench at ss_hot and ff_hot, with the transistor points of the last `make check` (or of the values.csv that you name with VALUES, and the run that you name with RUN). `make setup` installs matplotlib for it.
 
-Outside CI, `make crossings` runs the testbus, clkgen, stability and bias benches at the 16 crossings of the specification's ranges and the ripple bench at the four slow, cold crossings (runs/crossings.toml), two runs at a time unless you set CROSSING_JOBS, and `make picture` renders the layout picture from the GDS. scripts/ripple_paths.py, scripts/settle_paths.py and scripts/switch_probe.py are the design notes' dev tools for the ripple paths, the summing-node excursions and the switch resistances.
+Outside CI, `make crossings` runs the testbus, buslow, bushigh, clkgen, stability and bias benches at the 16 crossings of the specification's ranges and the ripple bench at the four slow, cold crossings (runs/crossings.toml), two runs at a time unless you set CROSSING_JOBS, and `make picture` renders the layout picture from the GDS. scripts/ripple_paths.py, scripts/settle_paths.py and scripts/switch_probe.py are the design notes' dev tools for the ripple paths, the summing-node excursions and the switch resistances.
 
 `make logic` runs the controller's self-checking testbench and its reset test in Icarus, as the logic bench of signoff/auctra.toml does, and prints their figures `failures` and `unknown_outputs`.
 
 ## Run times
 
-The CI run of commit 17f7852 (`bash .ci/run` in a fresh clone with an empty HOME, timed with /usr/bin/time) took 23 minutes 44 seconds of wall time on eight cores and 176.0 CPU-minutes of user and system time, over the 150 that CI may use. The overrun stands on the open list as ci_time, and the design notes give the attempts to cut it. Each ngspice run and the flow use one thread, and the table gives the wall time of each bench's runs from their folders' file times, with eight runs at once. The model's runs hold its block simulations and a whole-filter run at 250 kHz each.
+The CI run of commit 43a182f (`bash .ci/run` in a fresh clone with an empty HOME, timed with /usr/bin/time) took 26 minutes 55 seconds of wall time on eight cores and 206.4 CPU-minutes of user and system time, over the 150 that CI may use. The overrun stands on the open list as ci_time, and the design notes give the attempts to cut it. Each ngspice run and the flow use one thread, and the table gives the wall time of each bench's runs from their folders' file times, with eight runs at once. The model's runs hold its block simulations and a whole-filter run at 250 kHz each.
 
 | Bench | Runs | Seconds in all | Longest run, s |
 |---|---|---|---|
-| bias | 4 | 9 | 2 |
-| clkgen | 4 | 138 | 37 |
-| corner | 4 | 273 | 70 |
-| drive | 12 | 15 | 2 |
-| flow | 1 | 102 | 102 |
-| logic | 1 | 1 | 1 |
-| model | 4 | 241 | 62 |
-| offset | 12 | 730 | 71 |
-| ota | 4 | 15 | 5 |
-| passband | 4 | 1333 | 344 |
-| response | 4 | 255 | 66 |
-| ripple | 12 | 3780 | 326 |
-| settle | 12 | 380 | 34 |
-| slewtest | 4 | 453 | 117 |
-| stability | 4 | 70 | 19 |
-| startup | 4 | 682 | 174 |
-| supply | 1 | 50 | 50 |
-| testbus | 4 | 185 | 48 |
-| thd | 4 | 1082 | 277 |
-| drive (crossings) | 16 | 21 | 2 |
-| ota (crossings) | 16 | 78 | 7 |
-| settle (crossings) | 16 | 570 | 47 |
-| ota (drawn core alone) | 4 | 19 | 6 |
+| bias | 4 | 8 | 2 |
+| bushigh | 4 | 184 | 50 |
+| buslow | 4 | 177 | 45 |
+| clkgen | 4 | 136 | 38 |
+| corner | 4 | 377 | 96 |
+| drive | 12 | 18 | 2 |
+| flow | 1 | 116 | 116 |
+| logic | 1 | 2 | 2 |
+| model | 4 | 263 | 70 |
+| offset | 12 | 810 | 72 |
+| ota | 4 | 15 | 6 |
+| passband | 4 | 1665 | 430 |
+| response | 4 | 304 | 82 |
+| ripple | 12 | 4558 | 399 |
+| settle | 12 | 438 | 42 |
+| slewtest | 4 | 481 | 124 |
+| stability | 4 | 68 | 20 |
+| startup | 4 | 736 | 188 |
+| supply | 1 | 61 | 61 |
+| testbus | 4 | 226 | 59 |
+| thd | 4 | 1100 | 281 |
+| drive (crossings) | 16 | 19 | 2 |
+| ota (crossings) | 16 | 62 | 5 |
+| settle (crossings) | 16 | 525 | 37 |
+| ota (drawn core alone) | 4 | 13 | 5 |
 
-The ripple bench's twelve 55.5 us runs take 36 percent of the whole, and a 55.5 us passband or ripple run takes up to 344 s, over the 200 s for 60 us that the plan budgets.
+The ripple bench's twelve 55.5 us runs take 37 percent of the whole, and a 55.5 us passband or ripple run takes up to 430 s, over the 200 s for 60 us that the plan budgets. The same benches took about a fifth longer than in the CI run of 17f7852 (ripple 4558 s against 3780 s), while the only change to their circuit is a resistor behind the test-bus mux's open gates. The cause of the rise was not looked into.
 
 ## Documents
 

@@ -980,3 +980,48 @@ The fresh-clone CI run of commit 2c94bb4 (`bash .ci/run` with an empty HOME, CI=
 | reltol 1e-5 without bypass, ripple at ff_hot | 551 s | 42.20 dB, so the deck's 42.41 dB stands and bypass is wrong for the ripple figure |
 
 The whole-filter gain, offset, THD, start-up, bus, slew-test and supply decks were then given device bypass, and the ripple deck kept every device evaluated. The fresh-clone CI run of that commit (0547ae5) took 166.3 CPU-minutes and failed: at ff_hot the testbus bench saw a clock phase of 0.012 ns while the test code entered a bus mode, and the slew test's clock left the record, so bypass let the clock generator's logic glitch on a freeze edge. Bypass was removed from every deck. The CI run of 17f7852, without bypass, took 176.0 CPU-minutes (23.7 minutes on eight cores), still over the budget, and the overrun stands on the open list as ci_time. The ripple bench's twelve 55.5 us runs are 38 percent of it, and five ripple periods at eight mismatch samples leave no run to drop, so a cut has to come from the cost of each time point, for example fewer devices switching at each clock edge.
+
+## A pad left at a rail moved the held integrator value
+
+The testbus bench found the pad at its operating point and moved the input by only 0.3 Vpp, so the 10 pF pad never started more than about 0.3 V from the node that it was joined to. In production the pad is left wherever the tester or the previous test put it, often at a rail. Two benches now hold that case: buslow shows integrator 1 with VIN at AG + 0.3 V and the pad at VSS, and bushigh shows integrator 2 with VIN at AG - 0.3 V and the pad at VDD. Each keeps the pad at its rail from the tester's pin until 6.5 us, enters its bus mode at 6 us, and reads TBUS 2 us after the freeze against the node's value just before the select joins it. The tester's relay opens before the freeze, because the mux's off leakage would otherwise pull a floating pad 31 mV off VSS in 7 us at ff_hot, and an lvt PMOS of the mux leaks 0.7 uA from a pad at VDD there.
+
+The node's value in the hold phase before the freeze is no good reference at 7 us. With VIN at AG - 0.3 V the filter still settles by about 0.6 mV a cycle at ff_hot, so that reference would count the filter's own settling as a bus error.
+
+On the mux as it was, the dev runs (`signoff sim signoff/auctra.toml buslow --corner ff_hot` and the same for bushigh, extracted OTA, with VG1 and VG2 saved in a private copy of the deck) gave:
+
+| Corner | buslow, mV | bushigh, mV |
+|---|---|---|
+| tt | 0.016 | 0.008 |
+| ss_hot | 0.024 | 0.012 |
+| ss_cold | 0.001 | 0.0004 |
+| ff_hot | 3.214 | 16.37 |
+
+When SEL1 closed, the low-resistance gate dumped the pad's charge into V1 faster than OTA1 could follow. V1 fell from 1.20 V to 0.57 V within a few ns, and C_A dragged VG1 from AG down to 0.290 V. At that excursion the native halves of the off summing switches conduct, so charge left C_A and V1 settled 3.2 mV low. With the pad at VDD, VG2 rose to 1.385 V, above VSW, where the lvt PMOS halves conduct, and V2 ended 16 mV high. The held charge moves for good, and the bus follows the corrupted node. A dev DC run of one off half at ff_hot, with AG on its far side and VSW at 1.177 V (the clkgen bench at ff_hot), gave these currents:
+
+| Off half | Summing node | Current |
+|---|---|---|
+| native NMOS, W = 2 um, gate at VSS | 0.290 V | 1.95 uA |
+| same | 0.55 V | 3.0 nA |
+| same | 0.814 V | 0.1 pA |
+| lvt PMOS, W = 4 um, gate and well on VSW | 1.385 V | 7.1 uA |
+| same | 1.2 V | 0.42 uA |
+| same | 1.003 V | 2.6 nA |
+
+At tt and the ss corners the same steps left errors under 0.03 mV (table above).
+
+### Repair
+
+The mux's two transmission gates now meet on an inner node, which reaches TBUS through a res_high_po_0p35 of 10 um, 10.9 kOhm at tt and 9.1 to 12.8 kOhm over the corners and temperatures. A pad at a rail then draws at most about 150 uA, which the OTA delivers with about 0.1 V at its input. The resistor is the only change, and the gates keep their sizes.
+
+| Corner | buslow, mV | bushigh, mV | testbus, mV | Lowest VG1, V (buslow) | Highest VG2, V (bushigh) |
+|---|---|---|---|---|---|
+| tt | 0.002 | 0.005 | 0.021 | | |
+| ss_hot | 0.052 | 0.008 | 0.035 | | |
+| ss_cold | 0.025 | 0.009 | 0.030 | | |
+| ff_hot | 0.005 | 0.195 | 0.038 | 0.814 (0.290 before) | 1.003 (1.385 before) |
+
+The figures are dev runs of the repaired circuit, on commit 43a182f's netlists, and the CI run of that commit gave the same figures at the four corners. With the 10 pF pad the bus settles with a time constant of 112 ns at ff_hot, 139 ns at tt and 179 ns at ss_hot, and comes within 2 mV of the node 1.15 us after the select at ss_hot, 1.35 us after the freeze. A larger resistor would cut the 0.2 mV left at ff_hot further, but by these time constants 15 kOhm would bring the bus within 2 mV only about 0.3 us before the read at ss_hot (an estimate, not simulated).
+
+At the 16 crossings (`signoff sim runs/crossings.toml BENCH --corner CROSSING --samples 0`, dev runs) buslow gave at most 0.063 mV, bushigh at most 0.211 mV (ff, 1.9 V, 85 C, passives high), testbus at most 0.038 mV and a shortest bus phase of 81.5 ns (ss, 1.9 V, -40 C, passives high), and the stability bench gave the same margins as before the repair.
+
+The datasheet's change from 10 directly to 01 follows the same path. In a dev deck that runs bushigh on and then sets TEST to 01, integrator 1 read 4.18 mV off its value before the bus modes at ff_hot on the old mux, because the corrupted V2 reached VG1 through C_fb in the frozen P1, and 0.56 mV on the repaired one, where the filter's own settling over those 4 us is part of the figure.
