@@ -1,6 +1,6 @@
 # Auctra
 
-Auctra is a single-ended switched-capacitor biquad lowpass for a receiver baseband on SKY130. It has a 250 kHz Butterworth corner at a 5 MHz clock and unity passband gain, and it drives a 2 pF ADC sampling capacitor from the shared 1.8 V rail (1.7 to 1.9 V, -40 to 85 C). You supply the clock, a 10 uA bias current and the analog ground AG at 0.9 V.
+Auctra is a single-ended switched-capacitor biquad lowpass for a receiver baseband on SKY130. It has a 250 kHz Butterworth corner at a 5 MHz clock and unity passband gain, and it runs from the shared 1.8 V rail (1.7 to 1.9 V, -40 to 85 C). It drives a 2 pF ADC sampling capacitor through a switch of at most 0.8 kOhm from 0.4 to 1.4 V. You supply the clock, a 10 uA bias current and the analog ground AG at 0.9 V.
 
 ```
             +--------------------- C_fb <-------------------------+

@@ -27,7 +27,7 @@ Auctra is a second-order switched-capacitor lowpass for the baseband of a low-po
 | IBIAS pin below VDD, headroom for your source | 0.4 | | | V |
 | AG, from at most 100 Ohm, sinking the chip's 10 uA | | 0.9 | | V |
 | VIN, from at most 1 kOhm | AG - 0.3 | | AG + 0.3 | V |
-| Load on VOUT, sampled in P2 and reset to AG in P1 | | 2 | | pF |
+| Load on VOUT, sampled in P2 and reset to AG in P1 through a switch of at most 0.8 kOhm from 0.4 to 1.4 V | | 2 | | pF |
 | Load on TBUS | | 10 | | pF |
 
 The figures below were simulated at four corners: tt (1.8 V, 27 C), ss_hot (slow devices, 1.7 V, 85 C, capacitors high), ss_cold (slow, 1.7 V, -40 C, capacitors high) and ff_hot (fast, 1.9 V, 85 C, capacitors low), and with eight mismatch samples at tt where a row asks for them.
